@@ -1,0 +1,37 @@
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all gmid cosim test signoff typical clean
+
+all: gmid cosim
+
+# GM/ID TABLES
+gmid: $(BUILD)/gmid/nmos_tt.csv
+
+$(BUILD)/gmid/nmos_tt.csv: tools/gmid.py
+	$(PYTHON) tools/gmid.py build --out $(BUILD)/gmid
+
+# TRIM LOGIC FOR D_COSIM
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+COSIM_SOURCES := cosim/trim_logic.sv rtl/trim_sar.sv
+
+cosim: $(BUILD)/cosim/trim_logic.so
+
+# vlnggen names the library after the first .v source, so a SystemVerilog-only build comes out as .so and is renamed.
+$(BUILD)/cosim/trim_logic.so: $(COSIM_SOURCES)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice -- $(VLNGGEN) --top-module trim_logic --build-jobs 1 -Wall $(abspath $(COSIM_SOURCES)) </dev/null
+	mv $(BUILD)/cosim/.so $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/digra.toml
+
+typical: all
+	signoff sim signoff/digra.toml function --corner tt
+
+clean:
+	rm -rf $(BUILD) spec

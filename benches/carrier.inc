@@ -1,0 +1,14 @@
+.include stimuli/carrier.inc
+
+* WINDOW GAIN FROM THE CORNER'S OWN R AND CF
+* An input resistor and a feedback capacitor of the integrator's geometry are measured in the same run:
+* 10 uA through the resistor, and 10 uA for 10 ns into the capacitor.
+iauxr 0 auxr 10u
+xauxr auxr 0 0 rppd w={rin_w} l={rin_l} b=0
+iauxc 0 auxc pulse(0 10u 0 10p 10p 10n 1)
+xauxc auxc 0 cap_cmim w={cf_w} l={cf_l}
+rauxc auxc 0 1e12
+
+* CARRIER AT -1 DBFS OF THE HELD OUTPUT
+* amplitude = carrier_peak * R * Cf / pattern_response, ramped in over 5 ns from t_carrier_on
+bcarrier vcarrier 0 v=carrier_peak*(v(auxr)/10u)*(1e-13/max(v(auxc),1m))/pattern_response*min(max((time-t_carrier_on)/5n,0),1)*sin(2*pi*tone_hz*(time-t0))

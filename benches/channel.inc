@@ -1,0 +1,45 @@
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* TIMING
+.param t0=2n window=32n
+
+* DIGITAL INPUTS THROUGH KIT INVERTERS
+bchipn chipn 0 v=vdd*(1-v(chip_logic))
+xinvchip chip chipn vdd 0 sg13g2_inv_1
+bbankn bankn 0 v=vdd*(1-v(bank_logic))
+xinvbank bank bankn vdd 0 sg13g2_inv_1
+bdumpn dumpn 0 v=vdd*(1-v(dump_logic))
+xinvdump dump dumpn vdd 0 sg13g2_inv_1
+bgaten gaten 0 v=vdd*(1-v(gate_logic))
+xinvgate gate gaten vdd 0 sg13g2_inv_1
+brstn rstnn 0 v=vdd*(1-v(rst_logic))
+xinvrst rst_n rstnn vdd 0 sg13g2_inv_1
+
+* WINDOW CLOCKS
+vbank_logic bank_logic 0 pulse(0 1 {t0-25p} 50p 50p {window-50p} {2*window})
+vdump_logic dump_logic 0 pulse(0 1 {t0-25p} 50p 50p 0.95n {window})
+vgate_logic gate_logic 0 pulse(0 1 {t0+16n-25p} 50p 50p 15.95n {window})
+vrst_logic rst_logic 0 pwl(0 0 {t_release-25p} 0 {t_release+25p} 1)
+
+* INPUT, 50 OHM PER SIDE
+* The input common mode is 0.40 V at the 1.08 V supply, the top of the port's range, where the OTA tail has the least headroom.
+.param vincm={vdd < 1.1 ? 0.40 : 0.35}
+binp inp_drive 0 v=vincm+0.5*v(vdiff)
+rinp inp_drive inp 50
+binn inn_drive 0 v=vincm-0.5*v(vdiff)
+rinn inn_drive inn 50
+
+* CONVERTER AND PAD LOADS
+cloadap holdap 0 150f
+cloadan holdan 0 150f
+cloadbp holdbp 0 150f
+cloadbn holdbn 0 150f
+cloaddone done 0 20f
+
+* CHANNEL
+xdut vdd 0 inp inn holdap holdan holdbp holdbn chip bank dump gate rst_n iref done trim0 trim1 trim2 trim3 trim4 trim5 digra
+.include ../cells/digra.spice
+.include ../cells/integrator.spice
+.include ../cosim/trim_logic.spice

@@ -1,0 +1,18 @@
+* DIGRA power in operation: LFSR chips and a -1 dBFS carrier after calibration
+
+.param t_release={t0+window+0.5n} t_carrier_on=12n
+.include channel.inc
+.include stimuli/lfsr_chips.inc
+.include carrier.inc
+evdiff vdiff 0 vcarrier 0 1
+
+* FIGURES
+.meas tran t_done when v(done)='vdd/2' rise=1
+.meas tran supply_current avg i(vdd) from={t0+9*window} to={t0+13*window}
+.meas tran power_mw param='-supply_current*vdd*1e3'
+
+.control
+tran 10p 419n
+rusage all
+.endc
+.end

@@ -1,0 +1,228 @@
+"""Figures computed from what the channel benches print."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*(?:$|\s)")
+CPU = re.compile(rf"^Total analysis time \(seconds\) = ({NUMBER})", re.M)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def values(text):
+    """Every 'name = number' line of an ngspice log; a name printed twice keeps its last value."""
+    found = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    failed = re.findall(r"(?im)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", text) + re.findall(r"(?im)^(\w+)\s*=\s*failed", text)
+    if failed:
+        raise MeasureError(f"measures failed: {', '.join(failed)}")
+    return found
+
+
+def series(found, prefix):
+    """held_0, held_1, ... in order; a gap or an empty series is an error."""
+    indexed = {int(name[len(prefix) + 1:]): value for name, value in found.items() if re.fullmatch(rf"{prefix}_\d+", name)}
+    if not indexed:
+        raise MeasureError(f"no {prefix}_N values")
+    if sorted(indexed) != list(range(len(indexed))):
+        raise MeasureError(f"{prefix} series has gaps: {sorted(indexed)}")
+    return np.array([indexed[index] for index in range(len(indexed))])
+
+
+def cpu_seconds(text):
+    times = [float(value) for value in CPU.findall(text)]
+    if not times:
+        raise MeasureError("no 'Total analysis time' line: the deck must end with 'rusage all'")
+    return sum(times)
+
+
+def spectrum(samples):
+    """One-sided magnitude and phase of a coherent record, DC bin dropped, scaled so a full-scale sine reads its peak."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 8 or not np.all(np.isfinite(samples)):
+        raise MeasureError("a spectrum needs at least 8 finite samples")
+    bins = np.fft.rfft(samples) * 2 / len(samples)
+    bins[0] = 0
+    if len(samples) % 2 == 0:
+        bins[-1] /= 2
+    return np.abs(bins), np.angle(bins, deg=True)
+
+
+def sfdr(samples, harmonic_bin=None):
+    """SFDR in dB against the largest other bin, and the chosen bin's level (dBc) and phase relative to the carrier."""
+    magnitude, phase = spectrum(samples)
+    carrier = int(np.argmax(magnitude))
+    if magnitude[carrier] <= 0:
+        raise MeasureError("the record has no carrier")
+    others = np.delete(magnitude[1:], carrier - 1)
+    spur = max(float(np.max(others)), 1e-30 * magnitude[carrier])
+    result = {"sfdr_db": 20 * math.log10(magnitude[carrier] / spur), "carrier_bin": carrier,
+              "carrier_peak": float(magnitude[carrier])}
+    if harmonic_bin is not None:
+        level = max(float(magnitude[harmonic_bin]), 1e-30 * magnitude[carrier])
+        result["spur_dbc"] = 20 * math.log10(level / magnitude[carrier])
+        result["spur_phase_deg"] = float((phase[harmonic_bin] - 3 * phase[carrier] + 180) % 360 - 180)
+    return result
+
+
+def periods(start, end, period):
+    if not period > 0 or end < start:
+        raise MeasureError(f"no period count from {start} to {end} at {period}")
+    return (end - start) / period
+
+
+def worst_magnitude(*figures):
+    if not figures:
+        raise MeasureError("no figures to choose from")
+    return max(abs(value) for value in figures)
+
+
+def columns(text, count):
+    """time and count vectors from wrdata, which writes a time column before every vector."""
+    rows = [line.split() for line in text.split("\n") if line.strip()]
+    if not rows or any(len(row) != 2 * count for row in rows):
+        raise MeasureError(f"wrdata table does not hold {count} vectors")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"wrdata table has a garbled number: {error}")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def crossings(time, signal, direction=0):
+    """Times at which a logic signal crosses half way between its rails; direction 1 rising, -1 falling, 0 both."""
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high - low <= 0:
+        return []
+    level = (low + high) / 2
+    above = signal > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        rising = bool(above[index + 1])
+        if direction and rising != (direction > 0):
+            continue
+        share = (level - signal[index]) / (signal[index + 1] - signal[index])
+        found.append(float(time[index] + share * (time[index + 1] - time[index])))
+    return found
+
+
+def settle_margins(changes, deadlines):
+    """For each deadline, the time from the last change before it (and after the previous deadline) to the deadline."""
+    margins, previous = [], -math.inf
+    for deadline in deadlines:
+        inside = [time for time in changes if previous < time <= deadline]
+        if inside:
+            margins.append(deadline - max(inside))
+        previous = deadline
+    return margins
+
+
+def leads(events, clocks):
+    """For each clock edge, the time since the last event before it (and after the previous clock edge)."""
+    return settle_margins(events, clocks)
+
+
+# POST SCRIPTS
+FULL_SCALE_PEAK = 0.4
+WINDOW_S = 32e-9
+
+
+def post_sfdr(folder):
+    text = log(folder)
+    found = values(text)
+    result = sfdr(series(found, "held"), harmonic_bin=15)
+    return {
+        "sfdr_db": result["sfdr_db"],
+        "carrier_bin": result["carrier_bin"],
+        "carrier_dbfs": 20 * math.log10(result["carrier_peak"] / FULL_SCALE_PEAK),
+        "bin15_dbc": result["spur_dbc"],
+        "bin15_phase_deg": result["spur_phase_deg"],
+        "summing_peak_mv": 1e3 * worst_magnitude(found["summing_max"], found["summing_min"]),
+        "cpu_s": cpu_seconds(text),
+    }
+
+
+def post_function(folder):
+    text = log(folder)
+    found = values(text)
+    held = series(found, "held")
+    if len(held) != 6:
+        raise MeasureError(f"function expects six held windows, found {len(held)}")
+    return {
+        "held_vppd": float(np.max(held) - np.min(held)),
+        "cal_periods": periods(found["t_release_ns"] * 1e-9, found["t_done"], WINDOW_S),
+        "memory_mv": 1e3 * abs(held[4] - held[1]),
+        "dump_residual_mv": 1e3 * abs(found["dump_after_fs"] - found["dump_after_zero"]),
+        "summing_peak_mv": 1e3 * worst_magnitude(found["summing_max"], found["summing_min"]),
+        "cpu_s": cpu_seconds(text),
+    }
+
+
+def post_trim(folder):
+    text = log(folder)
+    found = values(text)
+    held = series(found, "held")
+    if len(held) != 3:
+        raise MeasureError(f"trim expects the reset window and two clean windows, found {len(held)}")
+    data = Path(folder) / "trim_logic.txt"
+    if not data.is_file():
+        raise MeasureError(f"no {data}")
+    time, (*bits, gate, decision, ready) = columns(data.read_text(), 9)
+    changes = sorted(edge for bit in bits for edge in crossings(time, bit))
+    gate_rises = crossings(time, gate, 1)
+    margins = settle_margins(changes, gate_rises)
+    lead_times = leads(crossings(time, decision), crossings(time, ready, 1))
+    if not margins:
+        raise MeasureError("the trim code never changed before a GATE edge")
+    figures = {
+        "offset_mv": 1e3 * worst_magnitude(held[1], held[2]),
+        "offset_untrimmed_mv": 1e3 * abs(held[0]),
+        "trim_margin_ns": 1e9 * min(margins),
+        "cpu_s": cpu_seconds(text),
+    }
+    if lead_times:
+        figures["dec_ready_lead_ns"] = 1e9 * min(lead_times)
+    return figures
+
+
+def post_cpu(folder):
+    text = log(folder)
+    values(text)
+    return {"cpu_s": cpu_seconds(text)}
+
+
+def log(folder):
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"no run log at {path}")
+    return path.read_text(errors="replace")
+
+
+POSTS = {"sfdr": post_sfdr, "function": post_function, "trim": post_trim, "cpu": post_cpu}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in POSTS:
+        raise SystemExit(f"usage: python3 -m digra.measure {{{'|'.join(POSTS)}}} RUN_FOLDER")
+    try:
+        figures = POSTS[argv[1]](argv[2])
+    except MeasureError as error:
+        raise SystemExit(f"measure: {error}")
+    except KeyError as error:
+        raise SystemExit(f"measure: the log has no figure {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
