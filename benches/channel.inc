@@ -38,6 +38,12 @@ cloadbp holdbp 0 150f
 cloadbn holdbn 0 150f
 cloaddone done 0 20f
 
+* DIFFERENTIAL PROBES
+bheld_a held_a 0 v=v(holdap)-v(holdan)
+bheld_b held_b 0 v=v(holdbp)-v(holdbn)
+bout_diff out_diff 0 v=v(xdut.outp)-v(xdut.outn)
+bsum_diff sum_diff 0 v=v(xdut.sp)-v(xdut.sn)
+
 * CHANNEL
 xdut vdd 0 inp inn holdap holdan holdbp holdbn chip bank dump gate rst_n iref done trim0 trim1 trim2 trim3 trim4 trim5 digra
 .include ../cells/digra.spice

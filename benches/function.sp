@@ -15,20 +15,22 @@ vchip_logic chip_logic 0 pwl(0 1 {t0+12*window-25p} 1 {t0+12*window+25p} 0 {t0+1
 
 * FIGURES
 .meas tran t_done when v(done)='vdd/2' rise=1
-.meas tran dump_after_fs find v(xdut.outp,xdut.outn) when v(xdut.dmp)='vdd/2' fall=12
-.meas tran dump_after_zero find v(xdut.outp,xdut.outn) when v(xdut.dmp)='vdd/2' fall=13
-.meas tran summing_max max v(xdut.sp,xdut.sn) from={t0+9*window} to={t0+15*window}
-.meas tran summing_min min v(xdut.sp,xdut.sn) from={t0+9*window} to={t0+15*window}
+.meas tran dump_after_fs find v(out_diff) when v(xdut.dmp)='vdd/2' fall=12
+.meas tran dump_after_zero find v(out_diff) when v(xdut.dmp)='vdd/2' fall=13
+.meas tran summing_max max v(sum_diff) from={t0+9*window} to={t0+15*window}
+.meas tran summing_min min v(sum_diff) from={t0+9*window} to={t0+15*window}
 .meas tran t_release_ns param='t_release*1e9'
-.meas tran held_0 find v(holdbp,holdbn) at=350n
-.meas tran held_1 find v(holdap,holdan) at=382n
-.meas tran held_2 find v(holdbp,holdbn) at=414n
-.meas tran held_3 find v(holdap,holdan) at=446n
-.meas tran held_4 find v(holdbp,holdbn) at=478n
-.meas tran held_5 find v(holdap,holdan) at=510n
+.meas tran held_0 find v(held_b) at=350n
+.meas tran held_1 find v(held_a) at=382n
+.meas tran held_2 find v(held_b) at=414n
+.meas tran held_3 find v(held_a) at=446n
+.meas tran held_4 find v(held_b) at=478n
+.meas tran held_5 find v(held_a) at=510n
 
 .control
-tran 10p 511n
+set num_threads=1
+save v(held_a) v(held_b) v(done) v(out_diff) v(xdut.dmp) v(sum_diff)
+tran 50p 511n
 rusage all
 .endc
 .end

@@ -12,7 +12,9 @@ evdiff vdiff 0 vcarrier 0 1
 .meas tran power_mw param='-supply_current*vdd*1e3'
 
 .control
-tran 10p 419n
+set num_threads=1
+save v(done) i(vdd)
+tran 50p 419n
 rusage all
 .endc
 .end

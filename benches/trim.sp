@@ -12,13 +12,14 @@ bvdiff vdiff 0 v=v(vcarrier)*v(carrier_gate)
 
 * FIGURES
 .meas tran t_done when v(done)='vdd/2' rise=1
-.meas tran held_0 find v(holdap,holdan) at=62n
-.meas tran held_1 find v(holdbp,holdbn) at=350n
-.meas tran held_2 find v(holdap,holdan) at=382n
+.meas tran held_0 find v(held_a) at=62n
+.meas tran held_1 find v(held_b) at=350n
+.meas tran held_2 find v(held_a) at=382n
 
 .control
-save v(holdap) v(holdan) v(holdbp) v(holdbn) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
-tran 10p 384n
+set num_threads=1
+save v(held_a) v(held_b) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
+tran 50p 384n
 wrdata trim_logic.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
 rusage all
 .endc

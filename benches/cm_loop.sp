@@ -1,0 +1,61 @@
+* common-mode loop gain, CMFB in its hold configuration, double injection at the control node
+.include ../cells/integrator.spice
+
+vdd vdd 0 {vdd}
+vcm1 cm1 0 0
+vcm2 cm2 0 {vdd}
+vdmp dmp 0 0
+vdmpb dmpb 0 {vdd}
+
+* ONE INTEGRATOR, LOOP OPEN BETWEEN CMFB AND AMPLIFIER
+* The chopper and the 50 ohm source are 110 ohm to the input common mode.
+* One bank is a 150 ohm switch, 1 pF and the 150 fF converter load per side.
+* The ideal loop through the inductor only sets the output common mode at DC.
+.subckt loop_copy VDD CM1 CM2 DMP DMPB X Y
+iref VDD iref 10u
+xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
+rdac idac 0 300k
+vin in 0 0.35
+rqp in xp 110
+rqn in xn 110
+xnet VDD 0 xp xn sp sn outp outn DMP DMPB 0 integrator_network
+xota VDD 0 sp sn outp outn vcm CM1 CM2 Y X pbt pbs pbc nbc nbs ota
+rbp outp hp 150
+cbp hp 0 1p
+cop outp 0 150f
+rbn outn hn 150
+cbn hn 0 1p
+con outn 0 150f
+ecm servo 0 vol='max(0, min(v(VDD), v(pbs) + 20*((v(outp)+v(outn))/2 - v(vcm))))'
+lcm servo X 1e6
+.ends
+
+* VOLTAGE AND CURRENT INJECTION
+xv vdd cm1 cm2 dmp dmpb xv yv loop_copy
+vv xv yv dc 0 ac 1
+xi vdd cm1 cm2 dmp dmpb xi yi loop_copy
+vi xi yi dc 0
+ii 0 xi dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 40 10k 20g
+
+* LOOP GAIN
+let tv = -v(yv)/v(xv)
+let ti = i(vi)/(1-i(vi))
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+
+* FIGURES
+meas ac ugf when tdb=0 fall=last
+meas ac phase_at_ugf find tph when tdb=0 fall=last
+meas ac gain find tdb at=10k
+let pm = 180 + phase_at_ugf
+let ugf_mhz = ugf/1e6
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_gain_db = $&gain"
+.endc
+.end

@@ -1,0 +1,30 @@
+.subckt core VDD VSS INP INN XP XN OUTP OUTN HOLDAP HOLDAN HOLDBP HOLDBN VCMI CALD GQ1 GQ2 GQ3 GQ4 GAP GAN GBP GBN
+
+* CHOPPER QUAD
+XMQ1 XP GQ1 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 24 um gives 40 ohm at 0.65 V and ss_cold, Ron/R 1 %
+XMQ2 XN GQ2 INN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ as XMQ1
+XMQ3 XN GQ3 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ as XMQ1
+XMQ4 XP GQ4 INN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ as XMQ1
+CXP XP VSS 15f $ estimated wire load
+CXN XN VSS 15f $ estimated wire load
+
+* CALIBRATION SHORT
+XMCP XP CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds XP against leakage only
+XMCN XN CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMCP
+
+* BANK A
+XMAP HOLDAP GAP OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 130 ohm at 0.8 V and ss_cold
+XMAN HOLDAN GAN OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as XMAP
+XCAP HOLDAP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
+XCAN HOLDAN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
+CHAP HOLDAP VSS 8f $ estimated wire load
+CHAN HOLDAN VSS 8f $ estimated wire load
+
+* BANK B
+XMBP HOLDBP GBP OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as XMAP
+XMBN HOLDBN GBN OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as XMAP
+XCBP HOLDBP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
+XCBN HOLDBN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
+CHBP HOLDBP VSS 8f $ estimated wire load
+CHBN HOLDBN VSS 8f $ estimated wire load
+.ends

@@ -1,0 +1,29 @@
+.subckt digra VDD VSS INP INN HOLDAP HOLDAN HOLDBP HOLDBN CHIP BANK DUMP GATE RST_N IREF DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+
+* CLOCKING
+xclocking VDD VSS CHIP DUMP GATE BANK RST_N CAL PHP PHM TRKA TRKB DMP DMPB CM1 CM2 CALD CALDB SELA SELB CSH STB DUMPL GATEL RSTL clocking
+
+* CHOPPER QUAD AND BANKS
+xcore VDD VSS INP INN XP XN OUTP OUTN HOLDAP HOLDAN HOLDBP HOLDBN VCMI CALD GQ1 GQ2 GQ3 GQ4 GAP GAN GBP GBN core
+xbootq1 VDD VSS PHP VDD INP GQ1 bootstrap size=4
+xbootq2 VDD VSS PHP VDD INN GQ2 bootstrap size=4
+xbootq3 VDD VSS PHM VDD INP GQ3 bootstrap size=4
+xbootq4 VDD VSS PHM VDD INN GQ4 bootstrap size=4
+xbootap VDD VSS TRKA VDD OUTP GAP bootstrap size=1.5
+xbootan VDD VSS TRKA VDD OUTN GAN bootstrap size=1.5
+xbootbp VDD VSS TRKB VDD OUTP GBP bootstrap size=1.5
+xbootbn VDD VSS TRKB VDD OUTN GBN bootstrap size=1.5
+
+* INTEGRATOR
+xintegrator VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO CM1 CM2 VCM PBT PBS PBC NBC NBS integrator
+xbootdump VDD VSS DMP VDD OUTP GDO bootstrap size=5
+
+* TRIM
+xdac VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 GATE CALD SP SN IDAC dac
+xcomparator VDD VSS HOLDAP HOLDAN HOLDBP HOLDBN SELA SELB CSH STB DEC READY comparator
+xlogic VDD VSS READY DEC RSTL DUMPL GATEL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL DONE trim_logic
+
+* BIAS
+xbias VDD VSS IREF VCM VCMI IDAC PBT PBS PBC NBC NBS bias
+
+.ends digra

@@ -1,0 +1,35 @@
+.subckt integrator_network VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO
+
+* INPUT RESISTORS
+* 4 kohm, heads included
+XRP XP SP VSS rppd w=1u l=15.1u b=0 m=1
+XRN XN SN VSS rppd w=1u l=15.1u b=0 m=1
+
+* FEEDBACK CAPACITORS
+* 2 pF
+XCFP SP OUTN cap_cmim w=36.5u l=36.5u
+XCFN SN OUTP cap_cmim w=36.5u l=36.5u
+
+* DUMP SWITCHES
+* Summing nodes sit near 0.35 V, so a plain NMOS conducts with DMP high.
+* 40 um, widened until the Cf discharge no longer set the residual at ss_cold
+XMD1 SP DMP SN VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
+* half-size dummies take back the channel charge when DMP falls
+XMD2 SP DMPB SP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
+XMD3 SN DMPB SN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
+* gate bootstrapped to about OUTP + VDD, 30 um for the same reason
+XMD4 OUTP GDO OUTN VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+
+* ESTIMATED WIRE LOADS
+* estimated wire loads of the summing nodes and outputs
+CWSP SP VSS 20f
+CWSN SN VSS 20f
+CWOP OUTP VSS 30f
+CWON OUTN VSS 30f
+.ends
+
+.subckt integrator VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO CM1 CM2 VCM PBT PBS PBC NBC NBS
+XNETWORK VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO integrator_network
+* The loop benches open the CMFB output from the control input, which are tied here.
+XOTA VDD VSS SP SN OUTP OUTN VCM CM1 CM2 CMC CMC PBT PBS PBC NBC NBS ota
+.ends

@@ -1,0 +1,7 @@
+# Bootstrap rise time
+
+The target is a chopper gate at VIN + 0.9 VDD within 150 ps of CLK at ss_cold. The first cell took 330 ps.
+
+Three things set the rise. Four gate stages came before XMSW turned on. The bottom plate has to take Cb times VIN from the input node through XMIN, and XMIN only conducts once GATE is above VIN plus a threshold. Charge sharing with the switch gate and the parasitics on TOP left the settled boost at 0.925 VDD, so the last part of the rise was a slow tail.
+
+We cut the stages to one (XMSW is now driven by a NAND of CLK and EN whose pull-down ends on the bottom plate), raised Cb to 0.75 pF per size, and shrank XMCT, XMIN and the estimated load on TOP. The rise is now 205 to 245 ps at ss_cold. A second input device gated by CLK, meant to lift the bottom plate early, made the rise slower because X then stayed near the bottom plate and was removed.
