@@ -19,7 +19,7 @@ vin in 0 0.35
 rqp in xp 110
 rqn in xn 110
 xnet VDD 0 xp xn sp sn outp outn DMP DMPB 0 integrator_network
-xota VDD 0 sp sn outp outn vcm CM1 CM2 Y X pbt pbs pbc nbc nbs ota
+xota VDD 0 sp sn outp outn vcm CM1 CM2 0 Y X pbt pbs pbc nbc nbs ota
 rbp outp hp 150
 cbp hp 0 1p
 cop outp 0 150f

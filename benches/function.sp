@@ -19,7 +19,7 @@ vchip_logic chip_logic 0 pwl(0 1 {t0+12*window-25p} 1 {t0+12*window+25p} 0 {t0+1
 .meas tran dump_after_zero find v(out_diff) when v(xdut.dmp)='vdd/2' fall=13
 .meas tran summing_max max v(sum_diff) from={t0+9*window} to={t0+15*window}
 .meas tran summing_min min v(sum_diff) from={t0+9*window} to={t0+15*window}
-.meas tran t_release_ns param='t_release*1e9'
+.meas tran t_release when v(rst_n)='vdd/2' rise=1
 .meas tran held_0 find v(held_b) at=350n
 .meas tran held_1 find v(held_a) at=382n
 .meas tran held_2 find v(held_b) at=414n

@@ -19,7 +19,7 @@ vin in 0 0.35
 rqp in xp 110
 rqn in xn 110
 xnet VDD 0 xp xn Y1 Y2 outp outn DMP DMPB 0 integrator_network
-xota VDD 0 X1 X2 outp outn vcm CM1 CM2 cmc cmc pbt pbs pbc nbc nbs ota
+xota VDD 0 X1 X2 outp outn vcm CM1 CM2 0 cmc cmc pbt pbs pbc nbc nbs ota
 rbp outp hp 150
 cbp hp 0 1p
 cop outp 0 150f

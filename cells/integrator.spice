@@ -1,14 +1,16 @@
+.param rin_w=1u rin_l=15.1u cf_w=36.5u cf_l=36.5u
+
 .subckt integrator_network VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO
 
 * INPUT RESISTORS
 * 4 kohm, heads included
-XRP XP SP VSS rppd w=1u l=15.1u b=0 m=1
-XRN XN SN VSS rppd w=1u l=15.1u b=0 m=1
+XRP XP SP VSS rppd w={rin_w} l={rin_l} b=0 m=1
+XRN XN SN VSS rppd w={rin_w} l={rin_l} b=0 m=1
 
 * FEEDBACK CAPACITORS
 * 2 pF
-XCFP SP OUTN cap_cmim w=36.5u l=36.5u
-XCFN SN OUTP cap_cmim w=36.5u l=36.5u
+XCFP SP OUTN cap_cmim w={cf_w} l={cf_l}
+XCFN SN OUTP cap_cmim w={cf_w} l={cf_l}
 
 * DUMP SWITCHES
 * Summing nodes sit near 0.35 V, so a plain NMOS conducts with DMP high.
@@ -31,5 +33,5 @@ CWON OUTN VSS 30f
 .subckt integrator VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO CM1 CM2 VCM PBT PBS PBC NBC NBS
 XNETWORK VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO integrator_network
 * The loop benches open the CMFB output from the control input, which are tied here.
-XOTA VDD VSS SP SN OUTP OUTN VCM CM1 CM2 CMC CMC PBT PBS PBC NBC NBS ota
+XOTA VDD VSS SP SN OUTP OUTN VCM CM1 CM2 GDO CMC CMC PBT PBS PBC NBC NBS ota
 .ends

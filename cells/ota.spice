@@ -25,22 +25,23 @@ XM10 TOPP CMC VDD VDD sg13_lv_pmos w=128u l=0.3u ng=64 as=43.52p ad=43.52p ps=29
 
 .ends
 
-.subckt ota_cmfb VDD VSS OUTP OUTN CMC VCM PBS CM1 CM2
+.subckt ota_cmfb VDD VSS OUTP OUTN CMC VCM PBS GDO CM2
 
-* CLOCK COMPLEMENTS
-XM11 CM1B CM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM12 CM1B CM1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM13 CM2B CM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM14 CM2B CM2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* CLOCK COMPLEMENT
+XM11 CM2B CM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM12 CM2B CM2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SWITCHED-CAPACITOR CMFB
-* Every plate sits near mid-rail, so each switch is a transmission gate.
-* Cc and Cs of 100 fF each, so a refresh removes about half of the error.
-XCCP OUTP CMC cap_cmim w=8.16u l=8.16u
-XCCN OUTN CMC cap_cmim w=8.16u l=8.16u
-XCSP SHAREP SENSEP cap_cmim w=8.16u l=8.16u
-XCSN SHAREN SENSEN cap_cmim w=8.16u l=8.16u
-* hold configuration switches, small for low charge injection
+* Cc and Cs of 200 fF each, so a refresh removes about half of the error.
+* 200 rather than 100 fF halves the common-mode error that the switch charge leaves.
+XCCP OUTP CMC cap_cmim w=11.55u l=11.55u
+XCCN OUTN CMC cap_cmim w=11.55u l=11.55u
+XCSP SHAREP SENSEP cap_cmim w=11.55u l=11.55u
+XCSN SHAREN SENSEN cap_cmim w=11.55u l=11.55u
+
+* HOLD CONFIGURATION
+* Plates near mid-rail, so transmission gates, small for low charge injection.
+* They are closed for 31 ns, which is long enough for 130 kohm at ss_cold.
 XM15 OUTP CM2 SHAREP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM16 OUTP CM2B SHAREP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM17 CMC CM2 SENSEP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -50,18 +51,18 @@ XM20 OUTN CM2B SHAREN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 XM21 CMC CM2 SENSEN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM22 CMC CM2B SENSEN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* refresh switches, small because their charge sets the common-mode error
-XM23 VCM CM1 SHAREP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM24 VCM CM1B SHAREP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM25 PBS CM1 SENSEP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM26 PBS CM1B SENSEP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM27 VCM CM1 SHAREN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM28 VCM CM1B SHAREN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM29 PBS CM1 SENSEN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM30 PBS CM1B SENSEN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* REFRESH
+* The refresh window is the dump window, so these run from the bootstrapped dump gate
+* (about VCM + VDD). A mid-rail transmission gate does not settle 100 fF in 0.6 ns at ss_cold.
+* 1.5 um: about 3 kohm for the pair of switches in series, 0.6 ns with Cs
+XM23 VCM GDO SHAREP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM24 PBS GDO SENSEP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM25 VCM GDO SHAREN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM26 PBS GDO SENSEN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends
 
-.subckt ota VDD VSS INP INN OUTP OUTN VCM CM1 CM2 CMS CMC PBT PBS PBC NBC NBS
+.subckt ota VDD VSS INP INN OUTP OUTN VCM CM1 CM2 GDO CMS CMC PBT PBS PBC NBC NBS
 XAMPLIFIER VDD VSS INP INN OUTP OUTN CMC PBT PBC NBC NBS ota_amplifier
-XCMFB VDD VSS OUTP OUTN CMS VCM PBS CM1 CM2 ota_cmfb
+* CM1 has no load here. The refresh runs from GDO, which is high in the same window.
+XCMFB VDD VSS OUTP OUTN CMS VCM PBS GDO CM2 ota_cmfb
 .ends

@@ -160,7 +160,7 @@ def post_function(folder):
         raise MeasureError(f"function expects six held windows, found {len(held)}")
     return {
         "held_vppd": float(np.max(held) - np.min(held)),
-        "cal_periods": periods(found["t_release_ns"] * 1e-9, found["t_done"], WINDOW_S),
+        "cal_periods": periods(found["t_release"], found["t_done"], WINDOW_S),
         "memory_mv": 1e3 * abs(held[4] - held[1]),
         "dump_residual_mv": 1e3 * abs(found["dump_after_fs"] - found["dump_after_zero"]),
         "summing_peak_mv": 1e3 * worst_magnitude(found["summing_max"], found["summing_min"]),

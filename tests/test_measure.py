@@ -100,7 +100,7 @@ def write_log(folder, lines):
 def test_post_function(tmp_path):
     held = [0.5, 0.5004, 0.001, -0.499, 0.5001, 0.0012]
     write_log(tmp_path, [f"held_{index} = {value}" for index, value in enumerate(held)] + [
-        "t_done = 2.617e-07", "t_release_ns = 34.5", "dump_after_fs = 3.0e-4", "dump_after_zero = 1.0e-4",
+        "t_done = 2.617e-07", "t_release = 3.45e-08", "dump_after_fs = 3.0e-4", "dump_after_zero = 1.0e-4",
         "summing_max = 0.012", "summing_min = -0.025"])
     figures = measure.post_function(tmp_path)
     assert figures["held_vppd"] == pytest.approx(0.9994)
