@@ -41,16 +41,16 @@ XCB1 VDD PBT cap_cmim w=18.3u l=18.3u
 XCB2 VDD PBC cap_cmim w=18.3u l=18.3u
 XCB3 NBS VSS cap_cmim w=18.3u l=18.3u
 XCB4 NBC VSS cap_cmim w=18.3u l=18.3u
-* 2 pF, five times the sense plates that each refresh connects
+* 2 pF, three times the sense plates that each refresh connects
 XCB7 VDD PBS cap_cmim w=36.5u l=36.5u
 
 * COMMON-MODE REFERENCES
 * 12 kohm halves, 50 uA
-* The refresh moves charge into VCM in proportion to the output common-mode error, so a 30 kohm
-* source turned a 16 mV error into 25 mV. A 6 kohm source keeps that gain near 0.1.
+* Each refresh moves charge into VCM in proportion to the output common-mode error. A 30 kohm
+* source added 8 mV to that error at tt, and 6 kohm keeps it near 1 mV.
 XR1 VDD VCM VSS rppd w=0.5u l=23u b=0 m=1
 XR2 VCM VSS VSS rppd w=0.5u l=23u b=0 m=1
-* 2 pF, five times the share plates that each refresh connects
+* 2 pF, three times the share plates that each refresh connects
 XCB5 VCM VSS cap_cmim w=36.5u l=36.5u
 * 34 and 14 kohm, 10 kohm source resistance
 XR3 VDD VCMI VSS rppd w=0.5u l=65.1u b=0 m=1

@@ -13,16 +13,16 @@ XMCP XP CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMCN XN CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMCP
 
 * BANK A
-XMAP HOLDAP GAP OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 130 ohm at 0.8 V and ss_cold
-XMAN HOLDAN GAN OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as XMAP
+XMAP HOLDAP GAP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 90 ohm at 0.8 V and ss_cold, so the dump clears the new bank
+XMAN HOLDAN GAN OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMAP
 XCAP HOLDAP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 XCAN HOLDAN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 CHAP HOLDAP VSS 8f $ estimated wire load
 CHAN HOLDAN VSS 8f $ estimated wire load
 
 * BANK B
-XMBP HOLDBP GBP OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as XMAP
-XMBN HOLDBN GBN OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as XMAP
+XMBP HOLDBP GBP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMAP
+XMBN HOLDBN GBN OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMAP
 XCBP HOLDBP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 XCBN HOLDBN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 CHBP HOLDBP VSS 8f $ estimated wire load

@@ -9,10 +9,10 @@ xbootq1 VDD VSS PHP VDD INP GQ1 bootstrap size=4
 xbootq2 VDD VSS PHP VDD INN GQ2 bootstrap size=4
 xbootq3 VDD VSS PHM VDD INP GQ3 bootstrap size=4
 xbootq4 VDD VSS PHM VDD INN GQ4 bootstrap size=4
-xbootap VDD VSS TRKA VDD OUTP GAP bootstrap size=1.5
-xbootan VDD VSS TRKA VDD OUTN GAN bootstrap size=1.5
-xbootbp VDD VSS TRKB VDD OUTP GBP bootstrap size=1.5
-xbootbn VDD VSS TRKB VDD OUTN GBN bootstrap size=1.5
+xbootap VDD VSS TRKA VDD OUTP GAP bootstrap size=2.25
+xbootan VDD VSS TRKA VDD OUTN GAN bootstrap size=2.25
+xbootbp VDD VSS TRKB VDD OUTP GBP bootstrap size=2.25
+xbootbn VDD VSS TRKB VDD OUTN GBN bootstrap size=2.25
 
 * INTEGRATOR
 xintegrator VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO CM1 CM2 VCM PBT PBS PBC NBC NBS integrator

@@ -5,3 +5,5 @@ The target is a chopper gate at VIN + 0.9 VDD within 150 ps of CLK at ss_cold. T
 Three things set the rise. Four gate stages came before XMSW turned on. The bottom plate has to take Cb times VIN from the input node through XMIN, and XMIN only conducts once GATE is above VIN plus a threshold. Charge sharing with the switch gate and the parasitics on TOP left the settled boost at 0.925 VDD, so the last part of the rise was a slow tail.
 
 We cut the stages to one (XMSW is now driven by a NAND of CLK and EN whose pull-down ends on the bottom plate), raised Cb to 0.75 pF per size, and shrank XMCT, XMIN and the estimated load on TOP. The rise is now 205 to 245 ps at ss_cold. A second input device gated by CLK, meant to lift the bottom plate early, made the rise slower because X then stayed near the bottom plate and was removed.
+
+A second pass found XMSW drawn as one 20 um finger (size 4), which the sg13_lv_pmos model weakens by about 20 %. Splitting it into 5 um fingers, raising Cb to 1 pF per size and widening XMIN took the rise at ss_cold (size 4) to 170, 190 and 213 ps for VIN of 0.1, 0.35 and 0.7 V. XMXG was removed, since XMXA alone holds X near the bottom plate, and that also made the rise faster. The remaining time is one stage to X, the charge of the switch gate through XMSW, and the bottom plate reaching VIN through XMIN, which only conducts once GATE is a threshold above VIN. The cell still misses 150 ps by 20 to 60 ps.
