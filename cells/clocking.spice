@@ -53,9 +53,11 @@ XOC2 VDD VSS CM2N CM2 clocking_inv wn=2 wp=4 $ CMFB hold switches
 * The mux joins the comparator to the tracking bank at chip 16 and keeps it through the decision after the hold edge,
 * so the input has settled with the OTA before the strobe and carries no earlier sample. BANK is latched on a short
 * pulse after GATE rises, far from the BANK edge.
-XIGD VDD VSS GATEL GATELN clocking_inv wn=1 wp=2 $ pulse width
-XIGE VDD VSS GATELN GATED clocking_inv wn=1 wp=2 $ pulse width
-XNGP VDD VSS GATEN GATED PICK clocking_nor2 wn=1 wp=4 $ high for two gate delays after GATE rises
+XRGD GATEL GATELR VSS rppd w=0.5u l=8u b=0 m=1 $ pulse width
+XCGD GATELR VSS cap_cmim w=2.6u l=2.6u $ as XRGD
+XIGD VDD VSS GATELR GATELN clocking_inv wn=1 wp=2 $ sharpens the delayed edge
+XIGE VDD VSS GATELN GATED clocking_inv wn=1 wp=2 $ as XIGD
+XNGP VDD VSS GATEN GATED PICK clocking_nor2 wn=2 wp=8 $ high for about 0.2 ns after GATE rises
 XNPA VDD VSS PICK BANKI PICKAN clocking_nand2 wn=2 wp=2 $ sets the A side
 XNPB VDD VSS PICK BANKN PICKBN clocking_nand2 wn=2 wp=2 $ sets the B side
 XNLA VDD VSS PICKAN LATB LATA clocking_nand2 wn=2 wp=3 $ bank latch, unequal so the operating point is not metastable
