@@ -1,26 +1,26 @@
 * DIGRA trim: one window in reset, calibration under a live carrier, two clean windows at zero input
-* RST_N is released just before the DUMP edge of window 1, the fastest case, so DONE comes in window 7.
+* RST_N is released just before the first DUMP edge, the fastest case, so window 0 is the one window in reset and DONE comes in window 6.
 
 .lib cornerMOSlv.lib mos_tt_mismatch
-.param t_release={t0+window-0.5n} t_carrier_on=12n
+.param t_release={t0-0.5n} t_carrier_on=12n
 .include channel.inc
 .include stimuli/lfsr_chips.inc
 .include carrier.inc
 
-* CARRIER OFF FROM WINDOW 8
-vcarrier_gate carrier_gate 0 pwl(0 1 {t0+8*window-1n} 1 {t0+8*window} 0)
+* CARRIER OFF FROM WINDOW 7
+vcarrier_gate carrier_gate 0 pwl(0 1 {t0+7*window-1n} 1 {t0+7*window} 0)
 bvdiff vdiff 0 v=v(vcarrier)*v(carrier_gate)
 
 * FIGURES
 .meas tran t_done when v(done)='vdd/2' rise=1
 .meas tran held_0 find v(held_a) at=62n
-.meas tran held_1 find v(held_a) at=318n
-.meas tran held_2 find v(held_b) at=350n
+.meas tran held_1 find v(held_b) at=286n
+.meas tran held_2 find v(held_a) at=318n
 
 .control
 set num_threads=1
 save v(held_a) v(held_b) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
-tran 50p 352n
+tran 50p 320n
 wrdata trim_logic.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
 rusage all
 .endc

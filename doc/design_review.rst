@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was read by reviewers who had no part in it, each hunting one kind of failure by hand calculation: ordinary operation, limits and mode changes, and budgets. A second reading of the plan added five cases (S1 to S5). Every case below was fixed in the plan before design work, and no limit was eased. The last column names the bench or test that covers it; a coverage that is not built yet is marked *to come*.
+The plan of the channel was read by reviewers who had no part in it, each hunting one kind of failure by hand calculation: ordinary operation, limits and mode changes, and budgets. R1 to R9 were fixed in the plan before design work. A second reading of the plan, made while the first cut was built, added five cases (S1 to S5), which were fixed in the design. No limit was eased. The last column names the bench or test that covers it; a coverage that is not built yet is marked *to come*.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
    * - S1
      - At each BANK edge the comparator mux moves onto the newly held bank while its input still carries the previous sample, about 6.5 % of it. In operation nothing opens the mux.
      - serious
-     - The mux is open, with the comparator inputs shorted, whenever CAL is low and during chips 16 to 31, so the newly held bank always meets a cleared input.
-     - SELA, SELB and CSH of the clocking cell. The calibration in ``function`` and ``trim``.
+     - The mux is open, with the comparator inputs shorted, whenever CAL is low. During calibration it joins the comparator to the tracking bank at chip 16 and keeps it there through the hold edge and the decision, so the input settles with the OTA driving it and no earlier sample reaches the held bank. The first form of this fix, which joined the newly held bank at the hold edge, raced the strobe and was replaced.
+     - The bank latch, SELA, SELB and CSH of the clocking cell. The calibration in ``function`` and ``trim``.
    * - S2
      - The sign of the centering unit was open. Adding half a step makes the search end 0.5 to 1.5 steps away.
      - serious
