@@ -1,3 +1,8 @@
+* SOLVER
+* reltol 1e-3 halves the CPU time of a channel run against the configuration's 1e-4. The untrimmed offset of the trim
+* bench moved by 0.14 mV (1.3 %) between the two in a 130 ns run at tt.
+.option reltol=1e-3
+
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 10u

@@ -30,7 +30,7 @@ vchip_logic chip_logic 0 pwl(0 1 {t0+12*window-25p} 1 {t0+12*window+25p} 0 {t0+1
 .control
 set num_threads=1
 save v(held_a) v(held_b) v(done) v(rst_n) v(xdut.outp) v(xdut.outn) v(out_diff) v(xdut.dmp) v(sum_diff)
-tran 50p 511n
+tran 100p 511n
 rusage all
 .endc
 .end

@@ -14,7 +14,7 @@ evdiff vdiff 0 vcarrier 0 1
 .control
 set num_threads=1
 save v(done) i(vdd)
-tran 50p 419n
+tran 100p 419n
 rusage all
 .endc
 .end

@@ -46,7 +46,7 @@ evdiff vdiff 0 vcarrier 0 1
 .control
 set num_threads=1
 save v(held_a) v(held_b) v(done) v(sum_diff)
-tran 50p 1343n
+tran 100p 1343n
 rusage all
 .endc
 .end

@@ -20,7 +20,7 @@ bvdiff vdiff 0 v=v(vcarrier)*v(carrier_gate)
 .control
 set num_threads=1
 save v(held_a) v(held_b) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
-tran 50p 320n
+tran 100p 320n
 wrdata trim_logic.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
 rusage all
 .endc
