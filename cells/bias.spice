@@ -56,4 +56,13 @@ XCB5 VCM VSS cap_cmim w=36.5u l=36.5u
 XR3 VDD VCMI VSS rppd w=0.5u l=65.1u b=0 m=1
 XR4 VCMI VSS VSS rppd w=0.5u l=26.65u b=0 m=1
 XCB6 VCMI VSS cap_cmim w=36.5u l=36.5u
+
+* ESTIMATED WIRE LOADS
+CWPBT PBT VSS 10f
+CWPBS PBS VSS 10f
+CWPBC PBC VSS 10f
+CWNBC NBC VSS 10f
+CWNBS NBS VSS 10f
+CWVCMI VCMI VSS 20f $ to the core's CAL short
+CWIDAC IDAC VSS 10f
 .ends

@@ -70,6 +70,19 @@ XNCS VDD VSS SELA SELB CSH clocking_nor2 wn=1 wp=4 fp=1 $ shorting switch gate
 XNV VDD VSS CALDB GATEL V clocking_nor2 wn=1 wp=4 $ XIV
 XIV VDD VSS V VN clocking_inv wn=1 wp=2 $ XIST
 XIST VDD VSS VN STB clocking_inv wn=1 wp=3 $ comparator clock input
+
+* ESTIMATED WIRE LOADS
+CWPHP PHP VSS 20f $ across the quad to two bootstraps
+CWPHM PHM VSS 20f $ as CWPHP
+CWTA TRKA VSS 10f
+CWTB TRKB VSS 10f
+CWDMP DMP VSS 15f
+CWCM1 CM1 VSS 5f
+CWCM2 CM2 VSS 5f
+CWCALD CALD VSS 15f $ to core, dac and comparator
+CWSTB STB VSS 5f
+CWSA SELA VSS 5f
+CWSB SELB VSS 5f
 .ends
 
 .subckt clocking_inv VDD VSS A Y wn=1 wp=2 fn=1 fp=1

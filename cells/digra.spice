@@ -26,4 +26,17 @@ xlogic VDD VSS READY DEC RSTL DUMPL GATEL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CA
 * BIAS
 xbias VDD VSS IREF VCM VCMI IDAC PBT PBS PBC NBC NBS bias
 
+
+* ESTIMATED WIRE LOADS
+CWQ1 GQ1 VSS 5f
+CWQ2 GQ2 VSS 5f
+CWQ3 GQ3 VSS 5f
+CWQ4 GQ4 VSS 5f
+CWAP GAP VSS 5f
+CWAN GAN VSS 5f
+CWBP GBP VSS 5f
+CWBN GBN VSS 5f
+CWDO GDO VSS 5f
+CWINP INP VSS 10f $ pad to the quad and two bootstraps
+CWINN INN VSS 10f $ as CWINP
 .ends digra

@@ -24,6 +24,12 @@ XM8 OUTP PBC TOPP VDD sg13_lv_pmos w=124.8u l=0.2u ng=64 as=42.43p ad=42.43p ps=
 XM9 TOPN CMC VDD VDD sg13_lv_pmos w=128u l=0.3u ng=64 as=43.52p ad=43.52p ps=299.5u pd=299.5u
 XM10 TOPP CMC VDD VDD sg13_lv_pmos w=128u l=0.3u ng=64 as=43.52p ad=43.52p ps=299.5u pd=299.5u
 
+
+* ESTIMATED WIRE LOADS
+CWFN FOLDN VSS 5f
+CWFP FOLDP VSS 5f
+CWTAIL TAIL VSS 5f
+CWCMC CMC VSS 5f
 .ends
 
 .subckt ota_cmfb VDD VSS OUTP OUTN CMC VCM PBS GDO CM2

@@ -127,11 +127,6 @@ def settle_margins(changes, deadlines):
     return margins
 
 
-def leads(events, clocks):
-    """For each clock edge, the time since the last event before it (and after the previous clock edge)."""
-    return settle_margins(events, clocks)
-
-
 # POST SCRIPTS
 FULL_SCALE_PEAK = 0.4
 WINDOW_S = 32e-9
@@ -181,7 +176,7 @@ def post_trim(folder):
     changes = sorted(edge for bit in bits for edge in crossings(time, bit))
     gate_rises = crossings(time, gate, 1)
     margins = settle_margins(changes, gate_rises)
-    lead_times = leads(crossings(time, decision), crossings(time, ready, 1))
+    lead_times = settle_margins(crossings(time, decision), crossings(time, ready, 1))
     if not margins:
         raise MeasureError("the trim code never changed before a GATE edge")
     figures = {
