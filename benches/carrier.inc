@@ -10,5 +10,6 @@ xauxc auxc 0 cap_cmim w={cf_w} l={cf_l}
 rauxc auxc 0 1e12
 
 * CARRIER AT -1 DBFS OF THE HELD OUTPUT
-* amplitude = carrier_peak * R * Cf / pattern_response, ramped in over 5 ns from t_carrier_on
-bcarrier vcarrier 0 v=carrier_peak*(v(auxr)/10u)*(1e-13/max(v(auxc),1m))/pattern_response*min(max((time-t_carrier_on)/5n,0),1)*sin(2*pi*tone_hz*(time-t0))
+* amplitude = carrier_gain * carrier_peak * R * Cf / pattern_response, ramped in over 5 ns from t_carrier_on
+.param carrier_gain=1
+bcarrier vcarrier 0 v=carrier_gain*carrier_peak*(v(auxr)/10u)*(1e-13/max(v(auxc),1m))/pattern_response*min(max((time-t_carrier_on)/5n,0),1)*sin(2*pi*tone_hz*(time-t0))

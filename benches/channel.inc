@@ -51,11 +51,9 @@ bsum_diff sum_diff 0 v=v(xdut.sp)-v(xdut.sn)
 
 * OPERATING-POINT SERVO
 * The switched-capacitor CMFB has no DC operating point. An ideal servo holds the output common mode at VDD/2 while
-* the operating point is found and lets go at 1 ps, so the run starts settled. The startup bench shows the real start.
+* the operating point is found and fades out within 1 ps, so the run starts settled. The startup bench shows the real start.
 eservo servo 0 vol='max(0,min(vdd,v(xdut.pbs)+20*((v(xdut.outp)+v(xdut.outn))/2-vdd/2)))'
-vservo_on servo_on 0 pwl(0 1 1p 0)
-sservo servo xdut.xintegrator.cmc servo_on 0 servo_switch
-.model servo_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+bservo xdut.xintegrator.cmc 0 i='(v(xdut.xintegrator.cmc)-v(servo))*max(0,1-time/1p)'
 
 * CHANNEL
 xdut vdd 0 inp inn holdap holdan holdbp holdbn chip bank dump gate rst_n iref done trim0 trim1 trim2 trim3 trim4 trim5 digra

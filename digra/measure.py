@@ -40,10 +40,11 @@ def series(found, prefix):
 
 
 def cpu_seconds(text):
+    """ngspice prints its running total at each rusage and again at the end of a batch run, so the largest is the total."""
     times = [float(value) for value in CPU.findall(text)]
     if not times:
         raise MeasureError("no 'Total analysis time' line: the deck must end with 'rusage all'")
-    return sum(times)
+    return max(times)
 
 
 def spectrum(samples):
@@ -129,6 +130,8 @@ def settle_margins(changes, deadlines):
 
 # POST SCRIPTS
 FULL_SCALE_PEAK = 0.4
+CARRIER_DBFS = -1.0
+CARRIER_TOLERANCE_DB = 0.5
 WINDOW_S = 32e-9
 
 
@@ -136,10 +139,13 @@ def post_sfdr(folder):
     text = log(folder)
     found = values(text)
     result = sfdr(series(found, "held"), harmonic_bin=15)
+    carrier_dbfs = 20 * math.log10(result["carrier_peak"] / FULL_SCALE_PEAK)
+    if abs(carrier_dbfs - CARRIER_DBFS) > CARRIER_TOLERANCE_DB:
+        raise MeasureError(f"the carrier is held at {carrier_dbfs:.2f} dBFS, not {CARRIER_DBFS:g} dBFS")
     return {
         "sfdr_db": result["sfdr_db"],
         "carrier_bin": result["carrier_bin"],
-        "carrier_dbfs": 20 * math.log10(result["carrier_peak"] / FULL_SCALE_PEAK),
+        "carrier_dbfs": carrier_dbfs,
         "bin15_dbc": result["spur_dbc"],
         "bin15_phase_deg": result["spur_phase_deg"],
         "summing_peak_mv": 1e3 * worst_magnitude(found["summing_max"], found["summing_min"]),

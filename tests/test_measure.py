@@ -64,6 +64,7 @@ def test_series_refuses_gaps_and_absence():
 
 def test_cpu_seconds_needs_the_rusage_line():
     assert measure.cpu_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
+    assert measure.cpu_seconds("Total analysis time (seconds) = 12.5\nTotal analysis time (seconds) = 12.6\n") == 12.6
     with pytest.raises(measure.MeasureError):
         measure.cpu_seconds("Total elapsed time (seconds) = 12.5\n")
 
@@ -151,3 +152,11 @@ def test_post_sfdr(tmp_path):
     assert figures["sfdr_db"] == pytest.approx(52.0, abs=0.01)
     assert figures["carrier_dbfs"] == pytest.approx(-1.0, abs=0.01)
     assert figures["bin15_dbc"] == pytest.approx(-52.0, abs=0.01)
+
+
+def test_post_sfdr_refuses_a_carrier_off_level(tmp_path):
+    held = tone(peak=0.4 * 10 ** (-3.3 / 20), spurs=[(15, -52.0, 0.0)])
+    write_log(tmp_path, [f"held_{index} = {value:.9e}" for index, value in enumerate(held)] + [
+        "summing_max = 0.02", "summing_min = -0.01"])
+    with pytest.raises(measure.MeasureError):
+        measure.post_sfdr(tmp_path)
