@@ -9,11 +9,11 @@ evdiff vdiff 0 vcarrier 0 1
 * FIGURES
 .meas tran t_done when v(done)='vdd/2' rise=1
 .meas tran supply_current avg i(vdd) from={t0+9*window} to={t0+13*window}
-.meas tran power_mw param='-supply_current*vdd*1e3'
+.meas tran supply_voltage avg v(vdd) from={t0+9*window} to={t0+13*window}
 
 .control
 set num_threads=1
-save v(done) i(vdd)
+save v(done) v(vdd) i(vdd)
 tran 100p 419n
 rusage all
 .endc

@@ -196,10 +196,11 @@ def post_trim(folder):
     return figures
 
 
-def post_cpu(folder):
+def post_power(folder):
+    """Power drawn from the supply source, whose current ngspice counts as negative when the source delivers it."""
     text = log(folder)
-    values(text)
-    return {"cpu_s": cpu_seconds(text)}
+    found = values(text)
+    return {"power_mw": -1e3 * found["supply_current"] * found["supply_voltage"], "cpu_s": cpu_seconds(text)}
 
 
 def log(folder):
@@ -209,7 +210,7 @@ def log(folder):
     return path.read_text(errors="replace")
 
 
-POSTS = {"sfdr": post_sfdr, "function": post_function, "trim": post_trim, "cpu": post_cpu}
+POSTS = {"sfdr": post_sfdr, "function": post_function, "trim": post_trim, "power": post_power}
 
 
 def main(argv):

@@ -160,3 +160,11 @@ def test_post_sfdr_refuses_a_carrier_off_level(tmp_path):
         "summing_max = 0.02", "summing_min = -0.01"])
     with pytest.raises(measure.MeasureError):
         measure.post_sfdr(tmp_path)
+
+
+def test_post_power_sign_and_scale(tmp_path):
+    write_log(tmp_path, ["supply_current = -2.5e-03", "supply_voltage = 1.2"])
+    assert measure.post_power(tmp_path)["power_mw"] == pytest.approx(3.0)
+    write_log(tmp_path, ["supply_current = -2.5e-03"])
+    with pytest.raises(KeyError):
+        measure.post_power(tmp_path)

@@ -14,7 +14,26 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet) and were made by `signoff run signoff/digra.toml` on 2026-12-19 at 23:01, on 8 cores in 33 minutes, except power, which comes from `signoff sim signoff/digra.toml power --corner tt` after its measurement was mended. The dynamic range is an estimate from .noise, as ngspice has no periodic noise analysis. The model and logic rows have no bench yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| SFDR of the held output, -1 dBFS at 245.117 MHz | at least 48 dB | 46.6 dB (55.9 at tt, 53.0 at ff_hot) | ss_cold | missed, pending |
+| SFDR at typical | at least 48 dB | 55.9 dB | tt | met |
+| SFDR at typical, stretch | at least 56 dB | 55.9 dB | tt | missed (stretch) |
+| Held swing after calibration, typical | at least 0.8 V | 0.860 V | tt | met |
+| Held swing after calibration, every corner | at least 0.8 V | 0.736 V (1.016 at ff_hot) | ss_cold | missed, pending |
+| Calibration time | at most 8 periods | 7.29 | ss_cold | met |
+| Offset after trim, 8 mismatch samples a corner | at most 5 mV | 8.44 mV (2.85 at tt, 2.79 at ss_cold) | ff_hot | missed, pending |
+| Offset before trim, reported | | 0.12 to 14.3 mV | | reported |
+| Dynamic range at 85 C, estimate from .noise | at least 58 dB | 58.5 dB | ff_hot | met |
+| OTA loop phase margin | at least 55 deg | 87.5 deg | ss_cold | met |
+| CMFB loop phase margin | at least 55 deg | 112.2 deg | ff_hot | met |
+| Output common mode 1 us after the supply ramp | at most 20 mV | 14.1 mV | ff_hot | met |
+| Power in operation | at most 8 mW | 2.43 mW | tt | met |
+| Model SNDR, logic bench, reset test, routing, setup and hold | | | | not built, pending |
+
+Figures the benches print beyond the rows, from the same run: the trim code settles 5.5 ns or more before GATE rises at every corner (5 ns required), and DEC leads READY by 0.82 ns or more (0.8 ns required). One channel run of 1.343 us costs 21.6 CPU minutes at ss_cold (the measured pass of the sfdr bench), against the plan's 6, so a whole sign-off run needs about 33 minutes on 8 cores and would need over two hours on 2. Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
