@@ -14,7 +14,7 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and were made by `signoff run signoff/digra.toml` on 2026-12-19 at 23:01, on 8 cores in 33 minutes, except power, which comes from `signoff sim signoff/digra.toml power --corner tt` after its measurement was mended. The dynamic range is an estimate from .noise, as ngspice has no periodic noise analysis. The model and logic rows have no bench yet.
+All figures are from the schematic (no block is drawn yet) and were made by `.ci/run` on a clean clone on 2026-12-19 at 23:40, which ran `signoff run signoff/digra.toml` and took 27 minutes in all on 8 cores (the spec check 26.5 minutes). The dynamic range is an estimate from .noise, as ngspice has no periodic noise analysis. The model and logic rows have no bench yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ All figures are from the schematic (no block is drawn yet) and were made by `sig
 | Power in operation | at most 8 mW | 2.43 mW | tt | met |
 | Model SNDR, logic bench, reset test, routing, setup and hold | | | | not built, pending |
 
-Figures the benches print beyond the rows, from the same run: the trim code settles 5.5 ns or more before GATE rises at every corner (5 ns required), and DEC leads READY by 0.82 ns or more (0.8 ns required). One channel run of 1.343 us costs 21.6 CPU minutes at ss_cold (the measured pass of the sfdr bench), against the plan's 6, so a whole sign-off run needs about 33 minutes on 8 cores and would need over two hours on 2. Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
+Figures the benches print beyond the rows, from the same run: the trim code settles 5.5 ns or more before GATE rises at every corner (5 ns required), and DEC leads READY by 0.82 ns or more (0.8 ns required). One channel run of 1.343 us costs 21 CPU minutes at ss_cold (1246 s for the measured pass of the sfdr bench), against the plan's 6, so a whole sign-off run needs about 27 minutes on 8 cores and would need over an hour and a half on 2. Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
