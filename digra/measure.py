@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from digra.channel import CARRIER_DBFS, FULL_SCALE_PEAK, WINDOW_S
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*(?:$|\s)")
 CPU = re.compile(rf"^Total analysis time \(seconds\) = ({NUMBER})", re.M)
@@ -129,10 +131,7 @@ def settle_margins(changes, deadlines):
 
 
 # POST SCRIPTS
-FULL_SCALE_PEAK = 0.4
-CARRIER_DBFS = -1.0
 CARRIER_TOLERANCE_DB = 0.5
-WINDOW_S = 32e-9
 
 
 def post_sfdr(folder):

@@ -4,15 +4,16 @@
 import argparse
 import cmath
 import math
+import sys
 from pathlib import Path
 
-CHIP_NS = 1.0
-WINDOW_CHIPS = 32
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from digra.channel import CARRIER_DBFS, CHIP_S, FULL_SCALE_PEAK, WINDOW_CHIPS  # noqa: E402
+
+CHIP_NS = CHIP_S * 1e9
 FIRST_EDGE_NS = 2.0
 EDGE_NS = 0.05
 TONE_HZ = 251 / 32 * 31.25e6
-FULL_SCALE_PEAK = 0.4
-CARRIER_DBFS = -1.0
 LFSR_SEED_ALL_ONES = 0x7FF
 
 
