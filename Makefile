@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid cosim test signoff typical clean
+.PHONY: all gmid cosim test signoff typical startup-cal clean
 
 all: gmid cosim
 
@@ -32,6 +32,11 @@ signoff: all
 
 typical: all
 	signoff sim signoff/digra.toml function --corner tt
+
+# Calibration from power-up, run by hand (about 40 CPU minutes a sample); not part of CI
+CORNER ?= ff_hot
+startup-cal: all
+	signoff sim signoff/design.toml startup_cal --corner $(CORNER) --samples 2
 
 clean:
 	rm -rf $(BUILD) spec

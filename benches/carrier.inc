@@ -9,7 +9,15 @@ iauxc 0 auxc pulse(0 10u 0 10p 10p 10n 1)
 xauxc auxc 0 cap_cmim w={cf_w} l={cf_l}
 rauxc auxc 0 1e12
 
+* GAIN AT THE TONE AGAINST T/(R CF)
+* The channel holds less than pattern_response/(R Cf) of a 245 MHz tone; the shortfall has not been broken down into
+* its causes (the loop's gain at the tone, the quad's switching). The first pass of the sfdr bench measured the shortfall
+* as 1/1.287 at tt, 1/1.241 at ss_cold and 1/1.321 at ff_hot (schematic, signoff sim of that pass alone on 2026-12-20);
+* tone_gain is their geometric mean, which puts the carrier within 0.3 dB of -1 dBFS at each corner.
+.param tone_gain={1/1.283}
+
 * CARRIER AT -1 DBFS OF THE HELD OUTPUT
-* amplitude = carrier_gain * carrier_peak * R * Cf / pattern_response, ramped in over 5 ns from t_carrier_on
+* amplitude = carrier_gain * carrier_peak * R * Cf / (tone_gain * pattern_response), ramped in over 5 ns from t_carrier_on.
+* The sfdr bench sets carrier_gain from a first pass; the trim and power benches keep 1.
 .param carrier_gain=1
-bcarrier vcarrier 0 v=carrier_gain*carrier_peak*(v(auxr)/10u)*(1e-13/max(v(auxc),1m))/pattern_response*min(max((time-t_carrier_on)/5n,0),1)*sin(2*pi*tone_hz*(time-t0))
+bcarrier vcarrier 0 v=carrier_gain*carrier_peak*(v(auxr)/10u)*(1e-13/max(v(auxc),1m))/(tone_gain*pattern_response)*min(max((time-t_carrier_on)/5n,0),1)*sin(2*pi*tone_hz*(time-t0))

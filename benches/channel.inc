@@ -4,22 +4,25 @@
 .option reltol=1e-3
 
 * SUPPLY AND REFERENCE
-vdd vdd 0 {vdd}
+* Each bench sets t_ramp. Above zero, the supply ramps up from 0 V over t_ramp (the start-up calibration bench); otherwise it is
+* steady from the start. The logic drivers below follow the supply.
+.param t_ramp=0
+vdd vdd 0 pwl(0 {t_ramp > 0 ? 0 : vdd} {max(t_ramp, 1p)} {vdd})
 iref vdd iref 10u
 
 * TIMING
 .param t0=2n window=32n
 
 * DIGITAL INPUTS THROUGH KIT INVERTERS
-bchipn chipn 0 v=vdd*(1-v(chip_logic))
+bchipn chipn 0 v=v(vdd)*(1-v(chip_logic))
 xinvchip chip chipn vdd 0 sg13g2_inv_1
-bbankn bankn 0 v=vdd*(1-v(bank_logic))
+bbankn bankn 0 v=v(vdd)*(1-v(bank_logic))
 xinvbank bank bankn vdd 0 sg13g2_inv_1
-bdumpn dumpn 0 v=vdd*(1-v(dump_logic))
+bdumpn dumpn 0 v=v(vdd)*(1-v(dump_logic))
 xinvdump dump dumpn vdd 0 sg13g2_inv_1
-bgaten gaten 0 v=vdd*(1-v(gate_logic))
+bgaten gaten 0 v=v(vdd)*(1-v(gate_logic))
 xinvgate gate gaten vdd 0 sg13g2_inv_1
-brstn rstnn 0 v=vdd*(1-v(rst_logic))
+brstn rstnn 0 v=v(vdd)*(1-v(rst_logic))
 xinvrst rst_n rstnn vdd 0 sg13g2_inv_1
 
 * WINDOW CLOCKS
@@ -51,9 +54,11 @@ bsum_diff sum_diff 0 v=v(xdut.sp)-v(xdut.sn)
 
 * OPERATING-POINT SERVO
 * The switched-capacitor CMFB has no DC operating point. An ideal servo holds the output common mode at VDD/2 while
-* the operating point is found and fades out within 1 ps, so the run starts settled. The startup bench shows the real start.
+* the operating point is found and fades out within 1 ps, so the run starts settled. The startup bench shows the real start,
+* and with a supply ramp (t_ramp above zero) the servo is off.
+.param servo_on={t_ramp > 0 ? 0 : 1}
 eservo servo 0 vol='max(0,min(vdd,v(xdut.pbs)+20*((v(xdut.outp)+v(xdut.outn))/2-vdd/2)))'
-bservo xdut.xintegrator.cmc 0 i='(v(xdut.xintegrator.cmc)-v(servo))*max(0,1-time/1p)'
+bservo xdut.xintegrator.cmc 0 i='(v(xdut.xintegrator.cmc)-v(servo))*servo_on*max(0,1-time/1p)'
 
 * CHANNEL
 xdut vdd 0 inp inn holdap holdan holdbp holdbn chip bank dump gate rst_n iref done trim0 trim1 trim2 trim3 trim4 trim5 digra

@@ -1,6 +1,6 @@
 * DIGRA function: calibration, then +FS +FS 0 -FS +FS 0 windows on all-equal chips
 
-.param t_release={t0+window+0.5n}
+.param t_release={t0+window+0.5n} t_ramp=0
 .include channel.inc
 
 * INPUT WINDOWS 9 TO 14

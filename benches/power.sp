@@ -1,6 +1,6 @@
 * DIGRA power in operation: LFSR chips and a -1 dBFS carrier after calibration
 
-.param t_release={t0+window+0.5n} t_carrier_on=12n
+.param t_release={t0+window+0.5n} t_carrier_on=12n t_ramp=0
 .include channel.inc
 .include stimuli/lfsr_chips.inc
 .include carrier.inc

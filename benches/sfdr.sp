@@ -1,6 +1,6 @@
 * DIGRA SFDR: calibration, then 32 held samples of a -1 dBFS carrier at 245.117 MHz through one fixed pattern
 
-.param t_release={t0+window+0.5n} t_carrier_on=12n
+.param t_release={t0+window+0.5n} t_carrier_on=12n t_ramp=0
 .include channel.inc
 .include stimuli/sfdr_pattern.inc
 .include carrier.inc
@@ -12,8 +12,8 @@ set num_threads=1
 save v(held_a) v(held_b) v(done) v(sum_diff) v(target)
 
 * AMPLITUDE PASS
-* The gain of the channel at 245 MHz is below T/(R Cf), so a first run fits four held samples of windows 9 to 12
-* to the bin-5 sinusoid and scales the carrier to -1 dBFS for the measured run.
+* carrier.inc sets the carrier from a fixed estimate of the gain at 245 MHz, good to 0.3 dB. A first run fits four held
+* samples of windows 9 to 12 to the bin-5 sinusoid and scales the carrier to -1 dBFS at this corner for the measured run.
 tran 100p 447n
 meas tran fit_0 find v(held_b) at=350n
 meas tran fit_1 find v(held_a) at=382n

@@ -2,7 +2,7 @@
 * RST_N is released just before the first DUMP edge, the fastest case, so window 0 is the one window in reset and DONE comes in window 6.
 
 .lib cornerMOSlv.lib mos_tt_mismatch
-.param t_release={t0-0.5n} t_carrier_on=12n
+.param t_release={t0-0.5n} t_carrier_on=12n t_ramp=0
 .include channel.inc
 .include stimuli/lfsr_chips.inc
 .include carrier.inc

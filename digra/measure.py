@@ -195,6 +195,33 @@ def post_trim(folder):
     return figures
 
 
+def trim_code(found):
+    """The 6-bit trim code from trim_bit_0 (LSB) to trim_bit_5, each read against half of supply_voltage."""
+    bits = series(found, "trim_bit")
+    if len(bits) != 6:
+        raise MeasureError(f"a trim code has six bits, found {len(bits)}")
+    supply = found["supply_voltage"]
+    if not supply > 0 or np.any(np.abs(bits / supply - 0.5) < 0.4):
+        raise MeasureError(f"trim bits {list(bits)} are not logic levels of a {supply} V supply")
+    return int(sum(1 << index for index, bit in enumerate(bits) if bit > supply / 2))
+
+
+def post_startup_cal(folder):
+    """Calibration from power-up: offsets of the reset window and the two clean windows, and the code that was stored."""
+    text = log(folder)
+    found = values(text)
+    held = series(found, "held")
+    if len(held) != 3:
+        raise MeasureError(f"startup_cal expects the reset window and two clean windows, found {len(held)}")
+    return {
+        "offset_mv": 1e3 * worst_magnitude(held[1], held[2]),
+        "offset_untrimmed_mv": 1e3 * abs(held[0]),
+        "cal_periods": periods(found["t_release"], found["t_done"], WINDOW_S),
+        "trim_code": trim_code(found),
+        "cpu_s": cpu_seconds(text),
+    }
+
+
 def post_power(folder):
     """Power drawn from the supply source, whose current ngspice counts as negative when the source delivers it."""
     text = log(folder)
@@ -209,7 +236,8 @@ def log(folder):
     return path.read_text(errors="replace")
 
 
-POSTS = {"sfdr": post_sfdr, "function": post_function, "trim": post_trim, "power": post_power}
+POSTS = {"sfdr": post_sfdr, "function": post_function, "trim": post_trim, "power": post_power,
+         "startup_cal": post_startup_cal}
 
 
 def main(argv):

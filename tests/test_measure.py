@@ -168,3 +168,38 @@ def test_post_power_sign_and_scale(tmp_path):
     write_log(tmp_path, ["supply_current = -2.5e-03"])
     with pytest.raises(KeyError):
         measure.post_power(tmp_path)
+
+
+def test_trim_code_bit_order():
+    # 0b100101 = 37: bit 0 is the least significant
+    found = {f"trim_bit_{index}": 1.08 * bit for index, bit in enumerate([1, 0, 1, 0, 0, 1])}
+    found["supply_voltage"] = 1.08
+    assert measure.trim_code(found) == 37
+    found.update({f"trim_bit_{index}": 1.08 * bit for index, bit in enumerate([0, 1, 0, 1, 1, 0])})
+    assert measure.trim_code(found) == 26
+
+
+def test_trim_code_refuses_mid_levels_and_missing_bits():
+    found = {f"trim_bit_{index}": 0.0 for index in range(6)}
+    found["supply_voltage"] = 1.2
+    found["trim_bit_3"] = 0.55
+    with pytest.raises(measure.MeasureError):
+        measure.trim_code(found)
+    del found["trim_bit_5"]
+    found["trim_bit_3"] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.trim_code(found)
+
+
+def test_post_startup_cal(tmp_path):
+    bits = [f"trim_bit_{index} = {1.2 * bit}" for index, bit in enumerate([0, 0, 0, 0, 0, 1])]
+    write_log(tmp_path, ["held_0 = 0.0142", "held_1 = -0.0031", "held_2 = 0.0012", "t_release = 2.0185e-06",
+                         "t_done = 2.2518e-06", "supply_voltage = 1.2"] + bits)
+    figures = measure.post_startup_cal(tmp_path)
+    assert figures["offset_mv"] == pytest.approx(3.1)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(14.2)
+    assert figures["cal_periods"] == pytest.approx((2251.8 - 2018.5) / 32)
+    assert figures["trim_code"] == 32
+    write_log(tmp_path, ["held_0 = 0.0142", "held_1 = -0.0031", "t_release = 2.0185e-06", "t_done = 2.2518e-06"])
+    with pytest.raises(measure.MeasureError):
+        measure.post_startup_cal(tmp_path)

@@ -91,9 +91,9 @@ def write(out):
         header(title)
         + pwl("vchip_logic chip_logic 0", bits, FIRST_EDGE_NS, CHIP_NS, repeat=True)
         + f"* pattern {''.join(map(str, bits))}, response phase {phase:.2f} deg\n")
-    stream = [1 if chip > 0 else 0 for chip in lfsr_chips(1600)]
+    stream = [1 if chip > 0 else 0 for chip in lfsr_chips(2400)]
     (out / "lfsr_chips.inc").write_text(
-        header("LFSR chip stream from the all-ones state, 1600 chips")
+        header("LFSR chip stream from the all-ones state, 2400 chips")
         + pwl("vchip_logic chip_logic 0", stream, FIRST_EDGE_NS, CHIP_NS))
 
 

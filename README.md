@@ -44,6 +44,7 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | `make typical` | builds the gm/ID tables and the trim logic, then runs the whole channel at typical (the `function` bench) |
 | `make test` | builds, then runs the Python tests of the measurement scripts and of the trim search model |
 | `make signoff` | runs `signoff run signoff/digra.toml`, every bench at every corner of its rows |
+| `make startup-cal CORNER=ff_hot` | runs by hand, outside CI, a calibration from a supply ramp with the 1 us minimum reset (`signoff/design.toml`, two mismatch samples, about 30 CPU minutes each) |
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `make signoff`.
 
@@ -56,5 +57,5 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | `benches/` | the ngspice decks that signoff runs; `stimuli/` is written by `tools/stimulus.py` |
 | `digra/` | measurement scripts run after the decks, and the reference model of the trim search |
 | `tools/` | gm/ID tables from the kit (`gmid.py`) and the bench stimuli (`stimulus.py`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list, and `design.toml` for benches run by hand |
 | `doc/` | the design review and the notes on design failures |
