@@ -11,10 +11,13 @@ btarget target 0 v=carrier_peak
 set num_threads=1
 save v(held_a) v(held_b) v(done) v(sum_diff) v(target)
 
-* AMPLITUDE PASS
-* carrier.inc sets the carrier from a fixed estimate of the gain at 245 MHz, good to 0.3 dB. A first run fits four held
-* samples of windows 9 to 12 to the bin-5 sinusoid and scales the carrier to -1 dBFS at this corner for the measured run.
-tran 100p 447n
+* AMPLITUDE FIT
+* carrier.inc sets the carrier from a fixed estimate of the gain at 245 MHz, good to 0.3 dB. The run stops after window 12,
+* fits the held samples of windows 9 to 12 to the bin-5 sinusoid, scales the carrier to -1 dBFS at this corner and
+* resumes, so window 13 is mixed and windows 14 to 45 are measured. The stop must be deleted before resuming, because
+* its condition would hold again at once.
+stop when time > 447n
+tran 100p 1503n
 meas tran fit_0 find v(held_b) at=350n
 meas tran fit_1 find v(held_a) at=382n
 meas tran fit_2 find v(held_b) at=414n
@@ -40,47 +43,46 @@ let fit_b = (shs*scc - shc*scs)/det
 let fit_peak = sqrt(fit_a*fit_a + fit_b*fit_b)
 let carrier_scale = fit_target/fit_peak
 print fit_peak carrier_scale
-alterparam carrier_gain = $&carrier_scale
-reset
-save v(held_a) v(held_b) v(done) v(sum_diff) v(target)
+alter vcarrier_gain dc = $&carrier_scale
+delete all
+resume
 
-* MEASURED PASS
-tran 100p 1343n
+* MEASURED WINDOWS
 meas tran t_done when v(done)=0.5 rise=1
-meas tran summing_max max v(sum_diff) from=290n to=1314n
-meas tran summing_min min v(sum_diff) from=290n to=1314n
-meas tran held_0 find v(held_b) at=350n
-meas tran held_1 find v(held_a) at=382n
-meas tran held_2 find v(held_b) at=414n
-meas tran held_3 find v(held_a) at=446n
-meas tran held_4 find v(held_b) at=478n
-meas tran held_5 find v(held_a) at=510n
-meas tran held_6 find v(held_b) at=542n
-meas tran held_7 find v(held_a) at=574n
-meas tran held_8 find v(held_b) at=606n
-meas tran held_9 find v(held_a) at=638n
-meas tran held_10 find v(held_b) at=670n
-meas tran held_11 find v(held_a) at=702n
-meas tran held_12 find v(held_b) at=734n
-meas tran held_13 find v(held_a) at=766n
-meas tran held_14 find v(held_b) at=798n
-meas tran held_15 find v(held_a) at=830n
-meas tran held_16 find v(held_b) at=862n
-meas tran held_17 find v(held_a) at=894n
-meas tran held_18 find v(held_b) at=926n
-meas tran held_19 find v(held_a) at=958n
-meas tran held_20 find v(held_b) at=990n
-meas tran held_21 find v(held_a) at=1022n
-meas tran held_22 find v(held_b) at=1054n
-meas tran held_23 find v(held_a) at=1086n
-meas tran held_24 find v(held_b) at=1118n
-meas tran held_25 find v(held_a) at=1150n
-meas tran held_26 find v(held_b) at=1182n
-meas tran held_27 find v(held_a) at=1214n
-meas tran held_28 find v(held_b) at=1246n
-meas tran held_29 find v(held_a) at=1278n
-meas tran held_30 find v(held_b) at=1310n
-meas tran held_31 find v(held_a) at=1342n
+meas tran summing_max max v(sum_diff) from=450n to=1474n
+meas tran summing_min min v(sum_diff) from=450n to=1474n
+meas tran held_0 find v(held_a) at=510n
+meas tran held_1 find v(held_b) at=542n
+meas tran held_2 find v(held_a) at=574n
+meas tran held_3 find v(held_b) at=606n
+meas tran held_4 find v(held_a) at=638n
+meas tran held_5 find v(held_b) at=670n
+meas tran held_6 find v(held_a) at=702n
+meas tran held_7 find v(held_b) at=734n
+meas tran held_8 find v(held_a) at=766n
+meas tran held_9 find v(held_b) at=798n
+meas tran held_10 find v(held_a) at=830n
+meas tran held_11 find v(held_b) at=862n
+meas tran held_12 find v(held_a) at=894n
+meas tran held_13 find v(held_b) at=926n
+meas tran held_14 find v(held_a) at=958n
+meas tran held_15 find v(held_b) at=990n
+meas tran held_16 find v(held_a) at=1022n
+meas tran held_17 find v(held_b) at=1054n
+meas tran held_18 find v(held_a) at=1086n
+meas tran held_19 find v(held_b) at=1118n
+meas tran held_20 find v(held_a) at=1150n
+meas tran held_21 find v(held_b) at=1182n
+meas tran held_22 find v(held_a) at=1214n
+meas tran held_23 find v(held_b) at=1246n
+meas tran held_24 find v(held_a) at=1278n
+meas tran held_25 find v(held_b) at=1310n
+meas tran held_26 find v(held_a) at=1342n
+meas tran held_27 find v(held_b) at=1374n
+meas tran held_28 find v(held_a) at=1406n
+meas tran held_29 find v(held_b) at=1438n
+meas tran held_30 find v(held_a) at=1470n
+meas tran held_31 find v(held_b) at=1502n
 rusage all
 .endc
 .end

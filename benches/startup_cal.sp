@@ -1,11 +1,10 @@
-* DIGRA calibration from power-up: supply ramp with the clocks running, RST_N low, then calibration and two clean windows
-* The supply ramps from 0 V to VDD over 1 us with the clocks and the input common mode present and RST_N low. RST_N is
-* released 0.5 ns after the DUMP edge of window n_release (the slow case for calibration time). The default, window 63
-* at 2.018 us, is the first DUMP edge 1 us after the supply is in range: the minimum reset of the port table.
-* n_release = 31 releases at the first DUMP edge after the ramp, the case that the minimum reset guards against.
-* n_release must be odd, so that bank B holds the even windows read below.
+* DIGRA calibration from power-up with the minimum reset
 
 .lib cornerMOSlv.lib mos_tt_mismatch
+
+* SUPPLY RAMP AND RELEASE
+* RST_N is released 0.5 ns after the DUMP edge of window n_release. Window 63 is the first edge 1 us after the ramp,
+* the minimum reset. n_release must be odd, because bank B holds the even windows read below.
 .param t_ramp=1u n_release=63
 .param t_release={t0+n_release*window+0.5n}
 .csparam t_stop={t0+(n_release+10)*window+29n}
@@ -14,7 +13,8 @@
 vdiff vdiff 0 0
 
 * FIGURES
-* held_0: the last window before release, in reset; held_1 and held_2: the first two whole windows after DONE, zero input.
+* held_0 is the last window in reset, and held_1 and held_2 are the first two whole windows after DONE at zero input.
+* With n_release = 1 (a settled start, t_ramp = 0) no window precedes the release, so held_0 is not an offset.
 .meas tran t_release when v(rst_n)='vdd/2' rise=1
 .meas tran t_done when v(done)='vdd/2' rise=1
 .meas tran held_0 find v(held_b) at={t0+(n_release-1)*window+28n}
