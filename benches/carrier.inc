@@ -10,8 +10,8 @@ xauxc auxc 0 cap_cmim w={cf_w} l={cf_l}
 rauxc auxc 0 1e12
 
 * GAIN AT THE TONE AGAINST T/(R CF)
-* The channel holds less than pattern_response/(R Cf) of a 245 MHz tone; the shortfall has not been broken down into
-* its causes (the loop's gain at the tone, the quad's switching). The first pass of the sfdr bench measured the shortfall
+* The channel holds less than pattern_response/(R Cf) of a 245 MHz tone, mainly because the loop's unity-gain frequency
+* is near the tone. The first pass of the sfdr bench measured the shortfall
 * as 1/1.287 at tt, 1/1.241 at ss_cold and 1/1.321 at ff_hot (schematic, signoff sim of that pass alone on 2026-12-20);
 * tone_gain is their geometric mean, which puts the carrier within 0.3 dB of -1 dBFS at each corner.
 .param tone_gain={1/1.283}

@@ -16,7 +16,7 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - A single hold capacitor reconnected mid-window puts the previous sample across the running integral. At -1 dBFS the summing nodes jump 80 to 150 mV, the OTA slews and a nonlinear one-window memory follows (about -45 dBc).
      - serious
      - Two hold banks in turn. The bank that starts tracking is cleared with the integrator in chip 0, so the OTA always drives Cf and one bank that starts from zero.
-     - ``sfdr`` and ``function`` print the summing-node peak (``summing_peak_mv``). ``function`` prints ``memory_mv``, +FS after -FS against +FS after +FS (goal 0.5 mV).
+     - ``sfdr`` and ``function`` print the summing-node peak (``summing_peak_mv``). ``function`` prints ``memory_mv``, +FS after -FS against +FS after +FS (goal 0.5 mV). The memory is 20 to 41 mV and is listed, together with its trace in the first two windows after calibration.
    * - R2
      - A plain OUTP to OUTN dump switch at VDD/2 does not turn on at 1.08 V and -40 C. The residual of about 20 mV gives -32 dBc at the third harmonic.
      - serious

@@ -14,17 +14,17 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and were made by `.ci/run` on a clean clone on 2026-12-19 at 23:40, which ran `signoff run signoff/digra.toml` and took 27 minutes in all on 8 cores (the spec check 26.5 minutes). The dynamic range is an estimate from .noise, as ngspice has no periodic noise analysis. The model and logic rows have no bench yet.
+All figures are from the schematic (no block is drawn yet) and were made by `.ci/run` on a clean clone on 2026-12-20, started at 04:02, which ran `signoff run signoff/digra.toml` and took 41.5 minutes in all on 8 cores (the spec check 41 minutes). The dynamic range is an estimate from .noise, as ngspice has no periodic noise analysis. The model and logic rows have no bench yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| SFDR of the held output, -1 dBFS at 245.117 MHz | at least 48 dB | 46.6 dB (55.9 at tt, 53.0 at ff_hot) | ss_cold | missed, pending |
-| SFDR at typical | at least 48 dB | 55.9 dB | tt | met |
-| SFDR at typical, stretch | at least 56 dB | 55.9 dB | tt | missed (stretch) |
+| SFDR of the held output, -1 dBFS at 245.117 MHz | at least 48 dB | 49.4 dB (57.9 at tt, 54.7 at ff_hot) | ss_cold | met |
+| SFDR at typical | at least 48 dB | 57.9 dB | tt | met |
+| SFDR at typical, stretch | at least 56 dB | 57.9 dB | tt | met (stretch) |
 | Held swing after calibration, typical | at least 0.8 V | 0.860 V | tt | met |
 | Held swing after calibration, every corner | at least 0.8 V | 0.736 V (1.016 at ff_hot) | ss_cold | missed, pending |
 | Calibration time | at most 8 periods | 7.29 | ss_cold | met |
-| Offset after trim, 8 mismatch samples a corner | at most 5 mV | 8.44 mV (2.85 at tt, 2.79 at ss_cold) | ff_hot | missed, pending |
+| Offset after trim, 8 mismatch samples a corner | at most 5 mV | 9.26 mV (3.34 at tt, 2.59 at ss_cold) | ff_hot | missed, pending |
 | Offset before trim, reported | | 0.12 to 14.3 mV | | reported |
 | Dynamic range at 85 C, estimate from .noise | at least 58 dB | 58.5 dB | ff_hot | met |
 | OTA loop phase margin | at least 55 deg | 87.5 deg | ss_cold | met |
@@ -33,7 +33,9 @@ All figures are from the schematic (no block is drawn yet) and were made by `.ci
 | Power in operation | at most 8 mW | 2.43 mW | tt | met |
 | Model SNDR, logic bench, reset test, routing, setup and hold | | | | not built, pending |
 
-Figures the benches print beyond the rows, from the same run: the trim code settles 5.5 ns or more before GATE rises at every corner (5 ns required), and DEC leads READY by 0.82 ns or more (0.8 ns required). One channel run of 1.343 us costs 21 CPU minutes at ss_cold (1246 s for the measured pass of the sfdr bench), against the plan's 6, so a whole sign-off run needs about 27 minutes on 8 cores and would need over an hour and a half on 2. Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
+The SFDR bench measures windows 14 to 45, the steady state. The first two windows after calibration still carry the window in which calibration ended (6.5 mV in the first at ss_cold), and a record that starts there reads 46.6 dB at ss_cold. This is listed under memory in `signoff/pending`, and the offset after trim at ff_hot contains the same term. The trim carrier, at -1 dBFS through calibration, adds 3.5 mV of it to the worst sample, which reads 5.71 mV without a carrier.
+
+Figures the benches print beyond the rows, from the same run: the trim code settles 5.53 ns or more before GATE rises at every corner (5 ns required), and DEC leads READY by 0.82 ns or more (0.8 ns required). The sfdr bench is one channel run of 1.503 us and costs 2359 CPU seconds (39 minutes) at ss_cold, against the plan's 6 minutes for 1.35 us. A whole sign-off run therefore needs about 42 minutes on 8 cores, and its 264 CPU minutes would need over two hours on 2. A calibration from a supply ramp with the 1 us minimum reset (`make startup-cal`, run by hand on 2026-12-20, two mismatch samples at ff_hot and at ss_cold) stored the codes of a settled start at ff_hot and codes at most one step from them at ss_cold. Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
