@@ -4,9 +4,9 @@
 .option reltol=1e-3
 
 * SUPPLY AND REFERENCE
-* Each bench sets t_ramp. Above zero, the supply ramps up from 0 V over t_ramp (the start-up calibration bench); otherwise it is
-* steady from the start. The logic drivers below follow the supply.
-.param t_ramp=0
+* Each bench sets t_ramp, and none here, because a second .param would override the bench's. Above zero, the supply
+* ramps up from 0 V over t_ramp (the start-up calibration bench); otherwise it is steady from the start. The logic
+* drivers below follow the supply.
 vdd vdd 0 pwl(0 {t_ramp > 0 ? 0 : vdd} {max(t_ramp, 1p)} {vdd})
 iref vdd iref 10u
 

@@ -168,12 +168,21 @@ def post_function(folder):
     }
 
 
+def trim_offsets(found):
+    """Offsets from held_0, a window in reset, and held_1 and held_2, two clean windows after calibration."""
+    held = series(found, "held")
+    if len(held) != 3:
+        raise MeasureError(f"expected the reset window and two clean windows, found {len(held)}")
+    return {
+        "offset_mv": 1e3 * worst_magnitude(held[1], held[2]),
+        "offset_untrimmed_mv": 1e3 * abs(held[0]),
+    }
+
+
 def post_trim(folder):
     text = log(folder)
     found = values(text)
-    held = series(found, "held")
-    if len(held) != 3:
-        raise MeasureError(f"trim expects the reset window and two clean windows, found {len(held)}")
+    offsets = trim_offsets(found)
     data = Path(folder) / "trim_logic.txt"
     if not data.is_file():
         raise MeasureError(f"no {data}")
@@ -185,8 +194,7 @@ def post_trim(folder):
     if not margins:
         raise MeasureError("the trim code never changed before a GATE edge")
     figures = {
-        "offset_mv": 1e3 * worst_magnitude(held[1], held[2]),
-        "offset_untrimmed_mv": 1e3 * abs(held[0]),
+        **offsets,
         "trim_margin_ns": 1e9 * min(margins),
         "cpu_s": cpu_seconds(text),
     }
@@ -210,12 +218,8 @@ def post_startup_cal(folder):
     """Calibration from power-up: offsets of the reset window and the two clean windows, and the code that was stored."""
     text = log(folder)
     found = values(text)
-    held = series(found, "held")
-    if len(held) != 3:
-        raise MeasureError(f"startup_cal expects the reset window and two clean windows, found {len(held)}")
     return {
-        "offset_mv": 1e3 * worst_magnitude(held[1], held[2]),
-        "offset_untrimmed_mv": 1e3 * abs(held[0]),
+        **trim_offsets(found),
         "cal_periods": periods(found["t_release"], found["t_done"], WINDOW_S),
         "trim_code": trim_code(found),
         "cpu_s": cpu_seconds(text),
