@@ -81,4 +81,4 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - Calibration can run before the common-mode loop has settled after power-up, and stores a wrong code.
      - serious
      - RST_N must stay low, with all clocks running, until at least 1 us after the supply is in range.
-     - ``startup_cal`` (``make startup-cal``, run by hand, not in CI) ramps the supply over 1 us with the clocks running and releases RST_N 1 us after the ramp. With two mismatch samples a corner, the search stored the codes of a settled start at ff_hot (33 and 35), also with RST_N released at the first DUMP edge after the ramp, and at ss_cold codes one step from them in one sample (32 and 33 against 31 and 33; offsets after trim 1.18 and 0.83 mV). The offset of 5.71 mV at ff_hot sample 2 is that of a settled start too, and is listed. The datasheet that states the reset time is *to come*.
+     - ``startup_cal`` (``make startup-cal``, run by hand, not in CI) ramps the supply over 1 us with the clocks running and releases RST_N 1 us after the ramp. With mismatch sample 1 the search stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold against a settled start's 31 (offsets after trim 2.32 and 1.18 mV). The second samples, and a release right after the ramp, are still to be run on the ramping supply. The datasheet that states the reset time is *to come*.

@@ -35,7 +35,7 @@ All figures are from the schematic (no block is drawn yet) and were made by `.ci
 
 The SFDR bench measures windows 14 to 45, the steady state. The first two windows after calibration still carry the window in which calibration ended (6.5 mV in the first at ss_cold), and a record that starts there reads 46.6 dB at ss_cold. This is listed under memory in `signoff/pending`, and the offset after trim at ff_hot contains the same term. The trim carrier, at -1 dBFS through calibration, adds 3.5 mV of it to the worst sample, which reads 5.71 mV without a carrier.
 
-Figures the benches print beyond the rows, from the same run: the trim code settles 5.53 ns or more before GATE rises at every corner (5 ns required), and DEC leads READY by 0.82 ns or more (0.8 ns required). The sfdr bench is one channel run of 1.503 us and costs 2359 CPU seconds (39 minutes) at ss_cold, against the plan's 6 minutes for 1.35 us. A whole sign-off run therefore needs about 42 minutes on 8 cores, and its 264 CPU minutes would need over two hours on 2. A calibration from a supply ramp with the 1 us minimum reset (`make startup-cal`, run by hand on 2026-12-20, two mismatch samples at ff_hot and at ss_cold) stored the codes of a settled start at ff_hot and codes at most one step from them at ss_cold. Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
+Figures the benches print beyond the rows, from the same run: the trim code settles 5.53 ns or more before GATE rises at every corner (5 ns required), and DEC leads READY by 0.82 ns or more (0.8 ns required). The sfdr bench is one channel run of 1.503 us and costs 2359 CPU seconds (39 minutes) at ss_cold, against the plan's 6 minutes for 1.35 us. A whole sign-off run therefore needs about 42 minutes on 8 cores, and its 264 CPU minutes would need over two hours on 2. A calibration from a 1 us supply ramp with the 1 us minimum reset (`make startup-cal`, run by hand on 2026-12-20, mismatch sample 1 at ff_hot and at ss_cold, the second samples stopped for time) stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold, one step from a settled start's 31, with offsets after trim of 2.32 and 1.18 mV. Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
