@@ -1,7 +1,7 @@
-.subckt clocking VDD VSS CHIP DUMP GATE BANK RST_N CAL PHP PHM TRKA TRKB DMP DMPB CM1 CM2 CALD CALDB SELA SELB CSH STB DUMPL GATEL RSTL
+.subckt clocking VDD VSS CHIP DUMP GATE BANK RST_N CAL PHP PHM TRKA TRKB CLRA CLRB DMP DMPB DMPO CM1 CM2 CALD CALDB SELA SELB CSH STB DUMPL GATEL RSTL
 
 * INPUT BUFFERS
-XIDN VDD VSS DUMP DUMPN clocking_inv wn=2 wp=4 $ DUMPL and one delay
+XIDN VDD VSS DUMP DUMPN clocking_inv wn=3 wp=6 $ hold pulse, DUMPL and the dump ends
 XIDL VDD VSS DUMPN DUMPL clocking_inv wn=1 wp=2 $ bridge input and one delay
 XIGN VDD VSS GATE GATEN clocking_inv wn=2 wp=4 $ XIGL
 XIGL VDD VSS GATEN GATEL clocking_inv wn=3 wp=6 $ bridge input and XNV
@@ -14,7 +14,11 @@ XICD VDD VSS CALDB CALD clocking_inv wn=2 wp=4 $ core, dac and comparator
 
 * CHOPPER PHASES
 * Each NAND3 waits for the other phase's latch node through a short rppd, which sets about 20 ps of the non-overlap.
-XICN VDD VSS CHIP CHIPN clocking_inv wn=3 wp=6 $ light load on the CHIP pin
+* The delay on CHIP puts the chopper's edge at the end of chip 31 well after the hold instant, at every corner.
+XICA VDD VSS CHIP CHIPA clocking_inv wn=3 wp=6 $ light load on the CHIP pin
+XICE VDD VSS CHIPA CHIPE clocking_delay load=1.2u
+XICC VDD VSS CHIPE CHIPD clocking_inv wn=3 wp=6
+XICN VDD VSS CHIPD CHIPN clocking_inv wn=3 wp=6
 XICP VDD VSS CHIPN CHIPP clocking_inv wn=4 wp=8 fp=2 $ drives one latch stack
 XLP VDD VSS PHMF CALDB CHIPP PHPN clocking_nand3 wn=16 wp=6 fn=3 $ stack strong enough to pull XOP's gate down within about 20 ps at tt
 XLM VDD VSS PHPF CALDB CHIPN PHMN clocking_nand3 wn=16 wp=6 fn=3 $ as XLP
@@ -25,21 +29,47 @@ XCFM PHMF VSS cap_cmim w=1.5u l=1.5u $ as XRFP
 XOP VDD VSS PHPN PHP clocking_inv wn=8 wp=32 fn=2 fp=6 $ two chopper bootstraps, 100 um of gate
 XOM VDD VSS PHMN PHM clocking_inv wn=8 wp=32 fn=2 fp=6 $ as XOP
 
-* BANK PHASES
-XIBD VDD VSS BANKN BANKD clocking_inv wn=2 wp=4 $ make delay of TRKB
-XIBE VDD VSS BANKI BANKDN clocking_inv wn=2 wp=4 $ make delay of TRKA
-XNTA VDD VSS BANKN BANKDN TRKA clocking_nor2 wn=4 wp=12 fp=2 $ two bank bootstraps, 40 um of gate
-XNTB VDD VSS BANKI BANKD TRKB clocking_nor2 wn=4 wp=12 fp=2 $ as XNTA
+* CHIP-0 SEQUENCE
+* Every step of chip 0 but the last comes from one chain on the DUMP rising edge, so the steps keep their order at
+* every corner.
+XDE1 VDD VSS DUMPL STEP1 clocking_delay load=1.2u $ dump start
+XDE2 VDD VSS STEP1 STEP2N clocking_inv wn=1 wp=2
+XDE2B VDD VSS STEP2N STEP2 clocking_inv wn=2 wp=4 $ clear end, new bank joins
+
+* HOLD AND TRACK
+* Both banks stop tracking on the rising edge of HLD, so their hold instants match. The track selects change after
+* HLD has risen and before it falls, and their inputs have weak pull-downs, so a select that changes while a track
+* gate is falling does not move its hold instant.
+XNHL VDD VSS DUMPN STEP2 HLD clocking_nor2 wn=4 wp=8 fp=2 $ both track gates
+XSEA VDD VSS BANKN SELNA clocking_delay load=1.2u $ low while bank A is next
+XSEB1 VDD VSS BANKI SELB1 clocking_inv wn=1 wp=2 $ one stage later than XSEA
+XSEB2 VDD VSS SELB1 SELNB clocking_inv wn=1 wp=2 $ low while bank B is next
+XNTA VDD VSS HLD SELNA TRKA clocking_nor2 wn=4 wnb=0.5 wp=16 fp=2 $ two bank bootstraps, 40 um of gate
+XNTB VDD VSS HLD SELNB TRKB clocking_nor2 wn=4 wnb=0.5 wp=16 fp=2 $ as XNTA
+
+* BANK CLEAR
+* The clear pulse runs from two stages after DUMPL to STEP2, on the bank that is next. BANK settles before it starts.
+XIDD VDD VSS DUMPL DUMPLN clocking_inv wn=1 wp=2
+XIDF VDD VSS DUMPLN DUMPLD clocking_inv wn=1 wp=2
+XNCL VDD VSS DUMPLD STEP2N CLRN clocking_nand2 wn=6 wp=8 fp=2 $ both clear gates
+XNCA VDD VSS CLRN BANKN CLRA clocking_nor2 wn=6 wp=16 fp=4 $ clear bootstrap
+XNCB VDD VSS CLRN BANKI CLRB clocking_nor2 wn=6 wp=16 fp=4 $ as XNCA
 
 * DUMP WINDOW
-XRDS DUMPN CM2R VSS rppd w=0.5u l=8u b=0 m=1 $ opens the window after the old bank has opened
-XCDS CM2R VSS cap_cmim w=2.6u l=2.6u $ as XRDS
-XRDE DUMPL DUMPLR VSS rppd w=0.5u l=30u b=0 m=1 $ closes the window before the chopper's chip 1 edge at ss_cold
-XCDE DUMPLR VSS cap_cmim w=3.65u l=3.65u $ as XRDE
-XIDS VDD VSS CM2R DUMPD clocking_inv wn=1 wp=2 $ minimum
-XIDE VDD VSS DUMPLR DUMPE clocking_inv wn=1 wp=2 $ minimum
-XNDM VDD VSS DUMPD DUMPE DMPN clocking_nand2 wn=6 wp=6 $ drives XOD and XOC1
-XOD VDD VSS DMPN DMP clocking_inv wn=10 wp=20 fn=2 fp=4 $ dump bootstrap, 40 um summing-node switch and XODB
+* Both dump switches open after the falling edge of DUMP. The output switch opens first, two stages and its
+* bootstrap after the edge, while the summing nodes are still shorted, so the OTA sees no input step when its
+* outputs are released. The summing-node switch opens about thirteen stages after the edge, which starts the
+* integration before the chopper's chip 1 edge reaches the quad.
+XIS1 VDD VSS STEP1 STEP1N clocking_inv wn=2 wp=4
+XIDE VDD VSS DUMPN DUMPE clocking_inv wn=1 wp=2
+XIDG VDD VSS DUMPE DUMPG clocking_inv wn=1 wp=2
+XNDO VDD VSS DUMPN STEP1N DMPO clocking_nor2 wn=4 wp=16 fp=4 $ output dump bootstraps
+XIDH VDD VSS DUMPG DUMPH clocking_inv wn=1 wp=2
+XIDI VDD VSS DUMPH DUMPI clocking_delay load=2.5u
+XIDJ VDD VSS DUMPI DUMPJ clocking_inv wn=1 wp=2
+XNDX VDD VSS DUMPN DUMPJ DUMPX clocking_nand2 wn=2 wp=4 $ high from the DUMP edge to the delayed fall
+XNDM VDD VSS STEP1 DUMPX DMPN clocking_nand2 wn=6 wp=6 $ drives XOD and XOC1
+XOD VDD VSS DMPN DMP clocking_inv wn=8 wp=16 fn=2 fp=4 $ 40 um summing-node switch and XODB
 XODB VDD VSS DMP DMPB clocking_inv wn=4 wp=8 fp=2 $ 40 um of dummies
 XOC1 VDD VSS DMPN CM1 clocking_inv wn=2 wp=4 $ CMFB switches
 
@@ -76,7 +106,10 @@ CWPHP PHP VSS 20f $ across the quad to two bootstraps
 CWPHM PHM VSS 20f $ as CWPHP
 CWTA TRKA VSS 10f
 CWTB TRKB VSS 10f
+CWCA CLRA VSS 10f
+CWCB CLRB VSS 10f
 CWDMP DMP VSS 15f
+CWDMPO DMPO VSS 10f
 CWCM1 CM1 VSS 5f
 CWCM2 CM2 VSS 5f
 CWCALD CALD VSS 15f $ to core, dac and comparator
@@ -88,6 +121,14 @@ CWSB SELB VSS 5f
 .subckt clocking_inv VDD VSS A Y wn=1 wp=2 fn=1 fp=1
 XMN Y A VSS VSS sg13_lv_nmos w={wn*1u} l=0.13u ng={fn} as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+fn*0.34)*1u} pd={2*(wn+fn*0.34)*1u} $ width per instance
 XMP Y A VDD VDD sg13_lv_pmos w={wp*1u} l=0.13u ng={fp} as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+fp*0.34)*1u} pd={2*(wp+fp*0.34)*1u} $ width per instance
+.ends
+
+.subckt clocking_delay VDD VSS A Y load=3u
+XMNA MID A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, so the load sets the delay
+XMPA MID A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMNA
+XCL MID VSS cap_cmim w={load} l={load} $ load side in um, 1.5 fF per um2
+XMNY Y MID VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPY Y MID VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends
 
 .subckt clocking_nand2 VDD VSS A B Y wn=2 wp=2 fn=1 fp=1
@@ -106,9 +147,9 @@ XMPB Y B VDD VDD sg13_lv_pmos w={wp*1u} l=0.13u ng={fp} as={wp*0.34p} ad={wp*0.3
 XMPC Y C VDD VDD sg13_lv_pmos w={wp*1u} l=0.13u ng={fp} as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+fp*0.34)*1u} pd={2*(wp+fp*0.34)*1u} $ width per instance
 .ends
 
-.subckt clocking_nor2 VDD VSS A B Y wn=1 wp=4 fn=1 fp=1
+.subckt clocking_nor2 VDD VSS A B Y wn=1 wnb={wn} wp=4 fn=1 fp=1
 XMNA Y A VSS VSS sg13_lv_nmos w={wn*1u} l=0.13u ng={fn} as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+fn*0.34)*1u} pd={2*(wn+fn*0.34)*1u} $ width per instance
-XMNB Y B VSS VSS sg13_lv_nmos w={wn*1u} l=0.13u ng={fn} as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+fn*0.34)*1u} pd={2*(wn+fn*0.34)*1u} $ width per instance
+XMNB Y B VSS VSS sg13_lv_nmos w={wnb*1u} l=0.13u ng={fn} as={wnb*0.34p} ad={wnb*0.34p} ps={2*(wnb+fn*0.34)*1u} pd={2*(wnb+fn*0.34)*1u} $ width per instance
 XMPA P1 A VDD VDD sg13_lv_pmos w={wp*1u} l=0.13u ng={fp} as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+fp*0.34)*1u} pd={2*(wp+fp*0.34)*1u} $ width per instance
 XMPB Y B P1 VDD sg13_lv_pmos w={wp*1u} l=0.13u ng={fp} as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+fp*0.34)*1u} pd={2*(wp+fp*0.34)*1u} $ width per instance
 .ends

@@ -1,6 +1,6 @@
 .param rin_w=1u rin_l=15.1u cf_w=36.5u cf_l=36.5u
 
-.subckt integrator_network VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO
+.subckt integrator_network VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO GDON
 
 * INPUT RESISTORS
 * 4 kohm, heads included
@@ -19,8 +19,9 @@ XMD1 SP DMP SN VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85.44u p
 * half-size dummies take back the channel charge when DMP falls
 XMD2 SP DMPB SP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 XMD3 SN DMPB SN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
-* gate bootstrapped to about OUTP + VDD, 30 um for the same reason
-XMD4 OUTP GDO OUTN VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+* two halves with gates bootstrapped from OUTP and OUTN, 30 um in all for the same reason
+XMD4 OUTP GDO OUTN VSS sg13_lv_nmos w=15u l=0.13u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+XMD5 OUTP GDON OUTN VSS sg13_lv_nmos w=15u l=0.13u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u
 
 * ESTIMATED WIRE LOADS
 * estimated wire loads of the summing nodes and outputs
@@ -30,8 +31,8 @@ CWOP OUTP VSS 30f
 CWON OUTN VSS 30f
 .ends
 
-.subckt integrator VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO CM1 CM2 VCM PBT PBS PBC NBC NBS
-XNETWORK VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO integrator_network
+.subckt integrator VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO GDON CM1 CM2 VCM PBT PBS PBC NBC NBS
+XNETWORK VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO GDON integrator_network
 * The loop benches open the CMFB output from the control input, which are tied here.
 XOTA VDD VSS SP SN OUTP OUTN VCM CM1 CM2 GDO CMC CMC PBT PBS PBC NBC NBS ota
 .ends
