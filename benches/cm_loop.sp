@@ -1,39 +1,36 @@
 * common-mode loop gain, CMFB in its hold configuration, double injection at the control node
 .include ../cells/integrator.spice
+.include integrator_bench.inc
+
+* The channel runs at 0.40 V input common mode at the 1.08 V supply, the top of the port's range.
+.param vincm={vdd < 1.1 ? 0.40 : 0.35}
 
 vdd vdd 0 {vdd}
+vcmin cmin 0 {vincm}
 vcm1 cm1 0 0
 vcm2 cm2 0 {vdd}
 vdmp dmp 0 0
 vdmpb dmpb 0 {vdd}
 
 * ONE INTEGRATOR, LOOP OPEN BETWEEN CMFB AND AMPLIFIER
-* The chopper and the 50 ohm source are 110 ohm to the input common mode.
-* One bank is a 150 ohm switch, 1 pF and the 150 fF converter load per side.
+* Source, closed quad, gated DAC and both banks as in operation, with the dump open.
 * The ideal loop through the inductor only sets the output common mode at DC.
-.subckt loop_copy VDD CM1 CM2 DMP DMPB X Y
+.subckt loop_copy VDD CMIN CM1 CM2 DMP DMPB X Y
 iref VDD iref 10u
 xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
-rdac idac 0 300k
-vin in 0 0.35
-rqp in xp 110
-rqn in xn 110
+xfront VDD 0 CMIN CMIN xp xn quad_front
 xnet VDD 0 xp xn sp sn outp outn DMP DMPB 0 integrator_network
+xdac VDD 0 sp sn idac dac_gated
 xota VDD 0 sp sn outp outn vcm CM1 CM2 0 Y X pbt pbs pbc nbc nbs ota
-rbp outp hp 150
-cbp hp 0 1p
-cop outp 0 150f
-rbn outn hn 150
-cbn hn 0 1p
-con outn 0 150f
+xbanks VDD 0 outp outn vcm holdp holdn bank_pair
 ecm servo 0 vol='max(0, min(v(VDD), v(pbs) + 20*((v(outp)+v(outn))/2 - v(vcm))))'
 lcm servo X 1e6
 .ends
 
 * VOLTAGE AND CURRENT INJECTION
-xv vdd cm1 cm2 dmp dmpb xv yv loop_copy
+xv vdd cmin cm1 cm2 dmp dmpb xv yv loop_copy
 vv xv yv dc 0 ac 1
-xi vdd cm1 cm2 dmp dmpb xi yi loop_copy
+xi vdd cmin cm1 cm2 dmp dmpb xi yi loop_copy
 vi xi yi dc 0
 ii 0 xi dc 0 ac 1
 

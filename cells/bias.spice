@@ -9,40 +9,49 @@ XMB3 PBC IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * TAIL BIAS AND PMOS SOURCES
 * two fingers of the tail device, 10 uA
 XMB4 PBT PBT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
-XMB6 NBC PBT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
-* about 8.5 uA, which sets 0.55 mA in each sink
-XMB5 NBS PBT VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+* twelve fingers of the output source, 10 uA, so each OTA source carries 0.16 mA
+XMB8 PBC PBC VDD VDD sg13_lv_pmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u
+* about 14 uA into one booster tail finger
+XMB5 NBS PBT VDD VDD sg13_lv_pmos w=18u l=0.3u ng=3 as=6.12p ad=6.12p ps=38.04u pd=38.04u
+XMB10 NBS NBS VSS VSS sg13_lv_nmos w=3.5u l=0.5u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 * 1 uA for the dac reference
 XMB7 IDAC PBT VDD VDD sg13_lv_pmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* CASCODE BIASES
-* long diode leaves 0.15 to 0.23 V across the controlled sources
-XMB8 PBC PBC VDD VDD sg13_lv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* long diode leaves 0.17 to 0.34 V across the sinks
-XMB9 NBC NBC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* SINK BIAS
-* one finger each of the sink and its cascode
-XMB10 NBSX NBS VSS VSS sg13_lv_nmos w=1.75u l=1u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-XMB11 NBS NBC NBSX VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* FOLDING-NODE REFERENCE
+* The folding nodes sit at 0.13 VDD (0.14 V at ss_cold), lifted by the same follower as in the boosters. A lower
+* level widens the output range only by starving the sinks, which lets more booster noise through, and a supply
+* ratio gives the sinks more headroom at ff_hot.
+XR5 VDD VFOLD VSS rppd w=0.5u l=150u b=0 m=1
+XR6 VFOLD VSS VSS rppd w=0.5u l=23u b=0 m=1
+XCB4 VFOLD VSS cap_cmim w=18.3u l=18.3u
+XMB6 NBC PBT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
+XMB9 VSS VFOLD NBC NBC sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * HALF-CIRCUIT REPLICA
-* One finger of every device of one OTA half, with the pair at VCMI.
-* PBS is the refresh level of the CMFB, so the replica carries the same current balance as the OTA.
-XMB12 TAILX PBT VDD VDD sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMB13 FOLDX VCMI TAILX TAILX sg13_lv_pmos w=3.9u l=0.3u ng=1 as=1.326p ad=1.326p ps=8.48u pd=8.48u
-XMB14 FOLDX NBS VSS VSS sg13_lv_nmos w=1.75u l=1u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-XMB15 PBS NBC FOLDX VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB16 PBS PBC TOPX VDD sg13_lv_pmos w=1.95u l=0.2u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
-XMB17 TOPX PBS VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* One sixteenth of one OTA half with the pair at VCMI: 9 tail fingers, 6 pair fingers, 2 sinks, 2 cascodes and
+* 12 output-source fingers, with a booster at a third of the OTA's. The sinks are driven from the replica's output,
+* so PBS settles at the sink gate that balances the OTA at that output level, which is the refresh level of the CMFB.
+XMB12 TAILX PBT VDD VDD sg13_lv_pmos w=54u l=0.3u ng=9 as=18.36p ad=18.36p ps=114.1u pd=114.1u
+XMB13 FOLDX VCMI TAILX TAILX sg13_lv_pmos w=30u l=0.2u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+XMB14 FOLDX PBS VSS VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=2.38p ps=15.36u pd=15.36u
+XMB15 PBS GCX FOLDX VSS sg13_lv_nmos w=7u l=0.3u ng=2 as=2.38p ad=2.38p ps=15.36u pd=15.36u
+XMB17 PBS PBC VDD VDD sg13_lv_pmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u
+* replica booster
+XMB18 SHIFTX PBT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
+XMB19 VSS FOLDX SHIFTX SHIFTX sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMB20 BTAILX NBS VSS VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=2.38p ps=15.36u pd=15.36u
+XMB21 GCX SHIFTX BTAILX VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB22 BMIRX NBC BTAILX VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB23 BMIRX BMIRX VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMB24 GCX BMIRX VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * BIAS DECOUPLING
 XCB1 VDD PBT cap_cmim w=18.3u l=18.3u
 XCB2 VDD PBC cap_cmim w=18.3u l=18.3u
 XCB3 NBS VSS cap_cmim w=18.3u l=18.3u
-XCB4 NBC VSS cap_cmim w=18.3u l=18.3u
+XCB8 NBC VSS cap_cmim w=18.3u l=18.3u
 * 2 pF, three times the sense plates that each refresh connects
-XCB7 VDD PBS cap_cmim w=36.5u l=36.5u
+XCB7 PBS VSS cap_cmim w=36.5u l=36.5u
 
 * COMMON-MODE REFERENCES
 * 12 kohm halves, 50 uA

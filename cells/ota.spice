@@ -1,35 +1,61 @@
 .subckt ota_amplifier VDD VSS INP INN OUTP OUTN CMC PBT PBC NBC NBS
 
-* INPUT PAIR
-* gm/ID 21 at L 0.3 (pmos ss_cold): 0.84 uA/um, 0.64 mA, 128 fingers of 6 um
-XMT TAIL PBT VDD VDD sg13_lv_pmos w=768u l=0.3u ng=128 as=261.1p ad=261.1p ps=1623u pd=1623u
-* gm/ID 18 at L 0.3 (pmos ss_cold): 1.28 uA/um, 0.32 mA, area 75 um2 for offset
-XM1 FOLDN INP TAIL TAIL sg13_lv_pmos w=249.6u l=0.3u ng=64 as=84.86p ad=84.86p ps=542.7u pd=542.7u
-XM2 FOLDP INN TAIL TAIL sg13_lv_pmos w=249.6u l=0.3u ng=64 as=84.86p ad=84.86p ps=542.7u pd=542.7u
+* INPUT PAIR AND TAIL
+* 288 fingers of the PBT diode's 6/0.3, about 1.26 mA at ss_cold and 0.16 V across the tail at 0.40 V input common mode
+XMT TAIL PBT VDD VDD sg13_lv_pmos w=1728u l=0.3u ng=288 as=587.5p ad=587.5p ps=3652u pd=3652u
+* gm/ID 20 at L 0.2 (pmos ss_cold): 1.3 uA/um, 13 mS at 0.63 mA, 96 um2 for offset
+XM1 FOLDN INP TAIL TAIL sg13_lv_pmos w=480u l=0.2u ng=96 as=163.2p ad=163.2p ps=1025u pd=1025u
+XM2 FOLDP INN TAIL TAIL sg13_lv_pmos w=480u l=0.2u ng=96 as=163.2p ad=163.2p ps=1025u pd=1025u
 
-* FOLDING SINKS AND CASCODES
-* gm/ID 12 at L 1 (nmos ss_cold): 5.6 uA/um, about 0.55 mA, long for offset
-XM3 FOLDN NBS VSS VSS sg13_lv_nmos w=112u l=1u ng=64 as=38.08p ad=38.08p ps=267.5u pd=267.5u
-XM4 FOLDP NBS VSS VSS sg13_lv_nmos w=112u l=1u ng=64 as=38.08p ad=38.08p ps=267.5u pd=267.5u
-* gm/ID 16 at L 0.5 (nmos ss_cold): 4.6 uA/um, fT 4.5 GHz, about 0.23 mA, L 0.5 for gain
-* L 1 adds 1 dB of gain but costs 40 mV of swing per side at ss_cold.
-XM5 OUTN NBC FOLDN VSS sg13_lv_nmos w=64u l=0.5u ng=64 as=21.76p ad=21.76p ps=171.5u pd=171.5u
-XM6 OUTP NBC FOLDP VSS sg13_lv_nmos w=64u l=0.5u ng=64 as=21.76p ad=21.76p ps=171.5u pd=171.5u
-* gm/ID 16 at L 0.2 (pmos ss_cold): 2.4 uA/um, about 0.23 mA
-XM7 OUTN PBC TOPN VDD sg13_lv_pmos w=124.8u l=0.2u ng=64 as=42.43p ad=42.43p ps=293.1u pd=293.1u
-XM8 OUTP PBC TOPP VDD sg13_lv_pmos w=124.8u l=0.2u ng=64 as=42.43p ad=42.43p ps=293.1u pd=293.1u
+* FOLDING SINKS
+* gm/ID 12 at L 0.5 (nmos ss_cold), about 0.8 mA, all of it under CMFB control
+* They run at the edge of saturation (0.14 V at ss_cold), since the boosted cascodes supply the output resistance.
+XM3 FOLDN CMC VSS VSS sg13_lv_nmos w=112u l=0.5u ng=32 as=38.08p ad=38.08p ps=245.8u pd=245.8u
+XM4 FOLDP CMC VSS VSS sg13_lv_nmos w=112u l=0.5u ng=32 as=38.08p ad=38.08p ps=245.8u pd=245.8u
 
-* CONTROLLED SOURCES
-* gm/ID 14 at L 0.3 (pmos ss_cold): 2.4 uA/um, about 0.23 mA, all of it under CMFB control
-XM9 TOPN CMC VDD VDD sg13_lv_pmos w=128u l=0.3u ng=64 as=43.52p ad=43.52p ps=299.5u pd=299.5u
-XM10 TOPP CMC VDD VDD sg13_lv_pmos w=128u l=0.3u ng=64 as=43.52p ad=43.52p ps=299.5u pd=299.5u
+* BOOSTED CASCODES
+* gm/ID 26 at L 0.3 (nmos ss_cold), 0.16 mA, low Vgs for the booster's output range and fT for the folding pole
+XM5 OUTN GCN FOLDN VSS sg13_lv_nmos w=140u l=0.3u ng=40 as=47.6p ad=47.6p ps=307.2u pd=307.2u
+XM6 OUTP GCP FOLDP VSS sg13_lv_nmos w=140u l=0.3u ng=40 as=47.6p ad=47.6p ps=307.2u pd=307.2u
 
+* OUTPUT SOURCES
+* 192 fingers of the PBC diode's 5/2, 0.16 mA, gm/ID 20 (pmos ss_cold) and no cascode, so the output reaches 0.83 V
+* at 1.08 V with gm/gds near 300 at mid-rail
+XM9 OUTN PBC VDD VDD sg13_lv_pmos w=960u l=2u ng=192 as=326.4p ad=326.4p ps=2051u pd=2051u
+XM10 OUTP PBC VDD VDD sg13_lv_pmos w=960u l=2u ng=192 as=326.4p ad=326.4p ps=2051u pd=2051u
+
+* CASCODE BOOSTERS
+* Each folding node is held at the level that NBC carries less one source-follower step. A PMOS follower lifts the
+* node by about 0.55 V into an NMOS pair, because a PMOS pair at 0.14 V cannot drive the cascode gate above its
+* own source at ss_cold. The booster's noise reaches the output through the sinks' conductance, hence its current.
+* follower and its 30 uA source, six fingers of the tail's 6/0.3
+XBN1 SHIFTN PBT VDD VDD sg13_lv_pmos w=36u l=0.3u ng=6 as=12.24p ad=12.24p ps=76.08u pd=76.08u
+XBN2 VSS FOLDN SHIFTN SHIFTN sg13_lv_pmos w=18u l=0.3u ng=3 as=6.12p ad=6.12p ps=38.04u pd=38.04u
+* 75 uA tail, six fingers at NBS, gm/ID 17 for 0.14 V of headroom at ss_cold
+XBN3 BTAILN NBS VSS VSS sg13_lv_nmos w=21u l=0.5u ng=6 as=7.14p ad=7.14p ps=46.08u pd=46.08u
+XBN4 GCN SHIFTN BTAILN VSS sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XBN5 BMIRN NBC BTAILN VSS sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XBN6 BMIRN BMIRN VDD VDD sg13_lv_pmos w=18u l=0.5u ng=3 as=6.12p ad=6.12p ps=38.04u pd=38.04u
+XBN7 GCN BMIRN VDD VDD sg13_lv_pmos w=18u l=0.5u ng=3 as=6.12p ad=6.12p ps=38.04u pd=38.04u
+* 1.8 pF holds the booster loop well below the folding pole, so it does not ring
+XCBN GCN VSS cap_cmim w=34.6u l=34.6u
+* other half
+XBP1 SHIFTP PBT VDD VDD sg13_lv_pmos w=36u l=0.3u ng=6 as=12.24p ad=12.24p ps=76.08u pd=76.08u
+XBP2 VSS FOLDP SHIFTP SHIFTP sg13_lv_pmos w=18u l=0.3u ng=3 as=6.12p ad=6.12p ps=38.04u pd=38.04u
+XBP3 BTAILP NBS VSS VSS sg13_lv_nmos w=21u l=0.5u ng=6 as=7.14p ad=7.14p ps=46.08u pd=46.08u
+XBP4 GCP SHIFTP BTAILP VSS sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XBP5 BMIRP NBC BTAILP VSS sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XBP6 BMIRP BMIRP VDD VDD sg13_lv_pmos w=18u l=0.5u ng=3 as=6.12p ad=6.12p ps=38.04u pd=38.04u
+XBP7 GCP BMIRP VDD VDD sg13_lv_pmos w=18u l=0.5u ng=3 as=6.12p ad=6.12p ps=38.04u pd=38.04u
+XCBP GCP VSS cap_cmim w=34.6u l=34.6u
 
 * ESTIMATED WIRE LOADS
 CWFN FOLDN VSS 5f
 CWFP FOLDP VSS 5f
 CWTAIL TAIL VSS 5f
 CWCMC CMC VSS 5f
+CWGN GCN VSS 5f
+CWGP GCP VSS 5f
 .ends
 
 .subckt ota_cmfb VDD VSS OUTP OUTN CMC VCM PBS GDO CM2
