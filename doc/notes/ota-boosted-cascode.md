@@ -32,8 +32,21 @@ Schematic, `signoff sim` on 2026-12-20. Gain and margins are taken at 0.40 V inp
 | folding pole over loop unity-gain frequency | 3.51 | 3.39 | 3.52 |
 | differential phase margin (ota_loop) | 84.4 deg | 84.6 deg | 85.4 deg |
 | common-mode phase margin (cm_loop) | 104.0 deg | 116.6 deg | 99.2 deg |
-| common-mode error 1 us after the ramp (startup) | see below | 17.6 mV | 7.6 mV |
+| common-mode error 1 us after the ramp (startup) | 7.0 mV | 17.6 mV | 7.6 mV |
 
 The common-mode error at ss_cold is mostly static: in a transient both rails converge to about +17 mV, with a time constant near 0.25 us. The first cut read 13.6 mV there. The cause of the static part is not yet isolated. Larger Cs and Cc (450 fF), wider refresh switches on the sense plates and 0.5 pF more on the control node each moved it by 1 to 2 mV the wrong way.
 
 The input offset of the OTA alone, closed around itself with the CMFB replaced by the servo, has a sigma of 1.02 mV at tt, 0.74 mV at ss_cold and 1.38 mV at ff_hot over 16 mismatch seeds (kit mismatch sections, hand-run deck).
+
+## In the channel
+
+The function testbench, with the first cut's chip-0 sequence (schematic, 2026-12-20), compares the two OTAs. Its drive is the one in the project at that date.
+
+| Figure (function) | first cut, tt | boosted, tt | first cut, ss_cold | boosted, ss_cold |
+|---|---|---|---|---|
+| held_vppd | 0.860 V | 0.947 V | 0.736 V | 0.815 V |
+| summing_peak_mv | 108.9 mV | 107.9 mV | | 142.9 mV |
+| memory_mv | 20.5 mV | 64.1 mV | 41.1 mV | 125.0 mV |
+| dump_residual_mv | | 1.8 mV | | 3.1 mV |
+
+The held swing rises by 10 %, as the halved summing-node error predicts. The summing-node peak does not fall, so it is set by the chip-0 transient rather than by the ramp. The one-window memory is three times the first cut's. In that sequence the new bank is cleared through the OTA outputs, and the boosted stage recovers from it more slowly. The cause is not yet isolated between the 0.16 mA output sources, which limit the positive slew, and the boosters' 1.8 pF, which slow their recovery after the dump. The revised sequence clears each bank with its own switch and takes this load off the OTA, so the memory must be measured again on it.
