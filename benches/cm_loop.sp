@@ -19,7 +19,7 @@ vdmpb dmpb 0 {vdd}
 iref VDD iref 10u
 xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
 xfront VDD 0 CMIN CMIN xp xn quad_front
-xnet VDD 0 xp xn sp sn outp outn DMP DMPB 0 integrator_network
+xnet VDD 0 xp xn sp sn outp outn DMP DMPB 0 0 integrator_network
 xdac VDD 0 sp sn idac dac_gated
 xota VDD 0 sp sn outp outn vcm CM1 CM2 0 Y X pbt pbs pbc nbc nbs ota
 xbanks VDD 0 outp outn vcm holdp holdn bank_pair

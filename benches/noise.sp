@@ -21,7 +21,7 @@ xfront vdd 0 drivep driven xp xn quad_front
 * The ideal loop through the inductor only sets the output common mode at DC.
 iref vdd iref 10u
 xbias vdd 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
-xint vdd 0 xp xn sp sn outp outn dmp dmpb 0 cm1 cm2 vcm pbt pbs pbc nbc nbs integrator
+xint vdd 0 xp xn sp sn outp outn dmp dmpb 0 0 cm1 cm2 vcm pbt pbs pbc nbc nbs integrator
 xdac vdd 0 sp sn idac dac_gated
 xbanks vdd 0 outp outn vcm holdp holdn bank_pair
 ecm servo 0 vol='max(0, min(v(vdd), v(pbs) + 20*((v(outp)+v(outn))/2 - v(vcm))))'

@@ -22,7 +22,7 @@ xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
 rdac idac 0 300k
 rqp vcmi xp 110
 rqn vcmi xn 110
-xint VDD 0 xp xn sp sn OUTP OUTN DMP DMPB gdo CM1 CM2 vcm pbt pbs pbc nbc nbs integrator
+xint VDD 0 xp xn sp sn OUTP OUTN DMP DMPB gdo gdo CM1 CM2 vcm pbt pbs pbc nbc nbs integrator
 bgdo gdo 0 v=v(DMP)*(1+v(OUTP)/max(v(VDD),0.1))
 rbp OUTP hp 150
 cbp hp 0 1p
