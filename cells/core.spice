@@ -1,4 +1,4 @@
-.subckt core VDD VSS INP INN XP XN OUTP OUTN HOLDAP HOLDAN HOLDBP HOLDBN VCMI CALD GQ1 GQ2 GQ3 GQ4 GAP GAN GBP GBN
+.subckt core VDD VSS INP INN XP XN OUTP OUTN HOLDAP HOLDAN HOLDBP HOLDBN VCMI CALD GQ1 GQ2 GQ3 GQ4 GAP GAN GBP GBN GCA GCB
 
 * CHOPPER QUAD
 XMQ1 XP GQ1 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 24 um gives 40 ohm at 0.65 V and ss_cold, Ron/R 1 %
@@ -19,6 +19,7 @@ XCAP HOLDAP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 XCAN HOLDAN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 CHAP HOLDAP VSS 8f $ estimated wire load
 CHAN HOLDAN VSS 8f $ estimated wire load
+XMCA HOLDAP GCA HOLDAN VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u $ about 30 ohm at ss_cold, clears the bank in chip 0
 
 * BANK B
 XMBP HOLDBP GBP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMAP
@@ -27,4 +28,5 @@ XCBP HOLDBP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 XCBN HOLDBN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 CHBP HOLDBP VSS 8f $ estimated wire load
 CHBN HOLDBN VSS 8f $ estimated wire load
+XMCB HOLDBP GCB HOLDBN VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u $ as XMCA
 .ends
