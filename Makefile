@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid cosim test signoff typical startup-cal clean
+.PHONY: all gmid cosim gds layout-png test signoff typical startup-cal clean
 
-all: gmid cosim
+all: gmid cosim gds
 
 # GM/ID TABLES
 gmid: $(BUILD)/gmid/nmos_tt.csv
@@ -23,6 +23,17 @@ $(BUILD)/cosim/trim_logic.so: $(COSIM_SOURCES)
 	mkdir -p $(BUILD)/cosim
 	cd $(BUILD)/cosim && ngspice -- $(VLNGGEN) --top-module trim_logic --build-jobs 1 -Wall $(abspath $(COSIM_SOURCES)) </dev/null
 	mv $(BUILD)/cosim/.so $@
+
+# CORE LAYOUT
+gds: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: layout/core.py
+	$(PYTHON) layout/core.py $@
+
+layout-png: doc/core-layout.png
+
+doc/core-layout.png: $(BUILD)/gds/core.gds layout/render.py
+	$(PYTHON) layout/render.py $< $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -5,8 +5,6 @@ XMQ1 XP GQ1 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u 
 XMQ2 XN GQ2 INN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ as XMQ1
 XMQ3 XN GQ3 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ as XMQ1
 XMQ4 XP GQ4 INN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ as XMQ1
-CXP XP VSS 15f $ estimated wire load
-CXN XN VSS 15f $ estimated wire load
 
 * CALIBRATION SHORT
 XMCP XP CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds XP against leakage only
@@ -17,8 +15,6 @@ XMAP HOLDAP GAP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17
 XMAN HOLDAN GAN OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMAP
 XCAP HOLDAP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 XCAN HOLDAN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
-CHAP HOLDAP VSS 8f $ estimated wire load
-CHAN HOLDAN VSS 8f $ estimated wire load
 XMCA HOLDAP GCA HOLDAN VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u $ about 30 ohm at ss_cold, clears the bank in chip 0
 
 * BANK B
@@ -26,7 +22,5 @@ XMBP HOLDBP GBP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17
 XMBN HOLDBN GBN OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMAP
 XCBP HOLDBP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 XCBN HOLDBN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
-CHBP HOLDBP VSS 8f $ estimated wire load
-CHBN HOLDBN VSS 8f $ estimated wire load
 XMCB HOLDBP GCB HOLDBN VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u $ as XMCA
 .ends
