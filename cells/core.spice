@@ -1,26 +1,26 @@
 .subckt core VDD VSS INP INN XP XN OUTP OUTN HOLDAP HOLDAN HOLDBP HOLDBN VCMI CALD GQ1 GQ2 GQ3 GQ4 GAP GAN GBP GBN GCA GCB
 
 * CHOPPER QUAD
-XMQ1 XP GQ1 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 24 um gives 40 ohm at 0.65 V and ss_cold, Ron/R 1 %
-XMQ2 XN GQ2 INN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ as XMQ1
-XMQ3 XN GQ3 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ as XMQ1
-XMQ4 XP GQ4 INN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ as XMQ1
+XMQ1 XP GQ1 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u $ 24 um gives 40 ohm at 0.65 V and ss_cold, Ron/R 1 %
+XMQ2 XN GQ2 INN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u $ as XMQ1
+XMQ3 XN GQ3 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u $ as XMQ1
+XMQ4 XP GQ4 INN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u $ as XMQ1
 
 * CALIBRATION SHORT
-XMCP XP CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds XP against leakage only
-XMCN XN CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMCP
+XMCP XP CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.76p ps=2.38u pd=4.76u $ holds XP against leakage only
+XMCN XN CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.76p ps=2.38u pd=4.76u $ as XMCP
 
 * BANK A
-XMAP HOLDAP GAP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 90 ohm at 0.8 V and ss_cold, so the dump clears the new bank
-XMAN HOLDAN GAN OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMAP
+XMAP HOLDAP GAP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=3.04p ad=3.04p ps=17.52u pd=17.52u $ 90 ohm at 0.8 V and ss_cold, so the dump clears the new bank
+XMAN HOLDAN GAN OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=3.04p ad=3.04p ps=17.52u pd=17.52u $ as XMAP
 XCAP HOLDAP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 XCAN HOLDAN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
-XMCA HOLDAP GCA HOLDAN VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u $ about 30 ohm at ss_cold, clears the bank in chip 0
+XMCA HOLDAP GCA HOLDAN VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=9.12p ad=9.12p ps=51.04u pd=51.04u $ about 30 ohm at ss_cold, clears the bank in chip 0
 
 * BANK B
-XMBP HOLDBP GBP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMAP
-XMBN HOLDBN GBN OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ as XMAP
+XMBP HOLDBP GBP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=3.04p ad=3.04p ps=17.52u pd=17.52u $ as XMAP
+XMBN HOLDBN GBN OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=3.04p ad=3.04p ps=17.52u pd=17.52u $ as XMAP
 XCBP HOLDBP VSS cap_cmim w=25.82u l=25.82u $ 1 pF
 XCBN HOLDBN VSS cap_cmim w=25.82u l=25.82u $ 1 pF
-XMCB HOLDBP GCB HOLDBN VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u $ as XMCA
+XMCB HOLDBP GCB HOLDBN VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=9.12p ad=9.12p ps=51.04u pd=51.04u $ as XMCA
 .ends
