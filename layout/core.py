@@ -64,7 +64,6 @@ OUTP_BUS = SIDE + 2680
 OUTN_BUS = SIDE + 3680
 TIE_LOW = SIDE + 4280
 BASE = SIDE + 5780  # bottom of the bank and CAL active areas
-LEVELS = [500, 1500, 2500, 3500]  # M2 tracks over a bank island, from its bottom
 
 
 class Drawing:
@@ -195,9 +194,6 @@ def bank(drawing, names):
     assert clear % 2 == 0, "the clear switch is drawn in two halves"
     half = clear // 2
 
-    def alternate(first, second, count):
-        return [first if k % 2 == 0 else second for k in range(count + 1)]
-
     plan = [("bank", [names["GP"]] * fingers, alternate(out_p, hold_p, fingers)),
             ("clear", [names["GC"]] * half, alternate(hold_p, hold_n, half)),
             ("clear", [names["GC"]] * half, alternate(hold_n, hold_p, half)),
@@ -211,7 +207,8 @@ def bank(drawing, names):
     track_p, clear_1, clear_2, track_n = islands
 
     # M2 TRACKS OVER THE SWITCHES
-    low = [BASE + level for level in LEVELS]
+    height = min(track_p.finger, clear_1.finger)
+    low = [BASE + (2 * k + 1) * height // 40 * 5 for k in range(4)]
     # Over the clear switch the two plates' tracks are kept apart, because the coupling between them loads the bank.
     spans = {
         hold_p: [(low[0], track_p.x0, clear_2.x1), (low[1], track_p.x0, clear_2.x1)],
@@ -266,6 +263,11 @@ def bank(drawing, names):
     return {"hold": hold_x, "out": out_x, "gates": gate_lines, "left": caps[0] - 600}
 
 
+def alternate(first, second, count):
+    """Strips of a count-finger switch, starting with first."""
+    return [first if k % 2 == 0 else second for k in range(count + 1)]
+
+
 def chopper(drawing):
     """Chopper row and the CAL short below it. The row is its own mirror image."""
     fingers = SIZES["chopper"][1]
@@ -273,28 +275,34 @@ def chopper(drawing):
     half = fingers // 2
 
     # ROW: Q1 Q3 Q2 Q4 Q4 Q2 Q3 Q1, HALF A SWITCH EACH, BETWEEN DUMMIES
-    def strips(source, first, second):
-        return [source if k % 2 == 0 else (first if k < half else second) for k in range(2 * half + 1)]
-
-    outer_gates, inner_gates = ["GQ1"] * half + ["GQ3"] * half, ["GQ2"] * half + ["GQ4"] * half
+    # A half of an even count ends on its input strip and shares it with the next half. An odd one ends on its X
+    # strip and stands alone.
+    left = [([gate] * half, alternate(source, drain, half))
+            for gate, source, drain in (("GQ1", "INP", "XP"), ("GQ3", "INP", "XN"), ("GQ2", "INN", "XN"), ("GQ4", "INN", "XP"))]
+    if half % 2 == 0:
+        left = [(left[k][0] + left[k + 1][0], left[k][1] + left[k + 1][1][1:]) for k in (0, 2)]
+    right = [(gates[::-1], strips[::-1]) for gates, strips in reversed(left)]
     dummy = (["VSS"] * DUMMY_FINGERS, ["VSS"] * (DUMMY_FINGERS + 1))
-    plan = [dummy,
-            (outer_gates, strips("INP", "XP", "XN")),
-            (inner_gates, strips("INN", "XN", "XP")),
-            (inner_gates[::-1], strips("INN", "XN", "XP")[::-1]),
-            (outer_gates[::-1], strips("INP", "XP", "XN")[::-1]),
-            dummy]
+    plan = [dummy, *left, *right, dummy]
     pitch = STRIP + finger("chopper")[1]
     widths = [len(gates) * pitch + STRIP for gates, _ in plan]
     total = sum(widths) + ROW_GAP * (len(plan) - 1)
 
-    # CAL SHORT
-    cal_width = 2 * (STRIP + finger("cal")[1]) + STRIP
-    cal = Island(drawing, -cal_width // 2, BASE, "cal", ["CALD", "CALD"], ["XP", "VCMI", "XN"])
+    # CAL SHORT: XMCP AND XMCN SHARE THEIR VCMI STRIP
+    count = SIZES["cal"][1]
+    if count % 2:
+        strips = alternate("XP", "VCMI", count) + alternate("XN", "VCMI", count)[::-1][1:]
+    else:
+        strips = alternate("VCMI", "XP", count) + alternate("VCMI", "XN", count)[1:]
+    cal_width = 2 * count * (STRIP + finger("cal")[1]) + STRIP
+    cal = Island(drawing, -cal_width // 2, BASE, "cal", ["CALD"] * 2 * count, strips)
+    cal_low = BASE + cal.finger // 20 * 5
+    cal_high = BASE + 3 * cal.finger // 20 * 5
     drawing.square(VIA[1], 0, cal.bar, VIA_CUT)
-    drawing.track(2, cal.bar, -300, 300)
-    drawing.square(VIA[1], 0, BASE + 500, VIA_CUT)
-    drawing.track(2, BASE + 500, -300, 300)
+    drawing.track(2, cal.bar, min(-300, cal.x0), max(300, cal.x1))
+    common = [x for x, name in cal.strips if name == "VCMI"]
+    drawing.track(2, cal_low, min(common) - 300, max(common) + 300)
+    cal.taps(drawing, cal_low, "VCMI")
 
     # ROW AND ITS TIE
     tie_base = cal.top + 1100
@@ -319,23 +327,29 @@ def chopper(drawing):
     inner, outer = total // 2 + 1000, total // 2 + 2000
     trunks = {"XP": -inner, "XN": inner, "INP": -outer, "INN": outer}
     levels = {net: [] for net in [*trunks, "VSS"]}
-    for k, net in enumerate(["VSS", "XP", "VSS", "XN", "VSS", "INP", "INN", "INP", "INN"]):
-        y = row_base + 300 + k * 600
+    order = ["VSS", "XP", "VSS", "XN", "VSS", "INP", "INN", "INP", "INN"]
+    if (row[0].finger - 600) // (len(order) - 1) < 500:
+        order = order[:7]
+    step = (row[0].finger - 600) // (len(order) - 1) // 5 * 5
+    assert step >= 500, "the chopper fingers are too short for their tracks"
+    for k, net in enumerate(order):
+        y = row_base + 300 + k * step
         drawing.track(2, y, -outer - TRUNK // 2, outer + TRUNK // 2)
         for island in islands if net == "VSS" else row:
             island.taps(drawing, y, net)
         if net != "VSS":
             drawing.square(VIA[2], trunks[net], y, VIA_CUT)
         levels[net].append(y)
-    top = row_base + 10800
+    top = row[0].top + 4800
     for net, trunk in trunks.items():
         if net.startswith("X"):
             side = 1 if trunk > 0 else -1
-            cal_x = next(x for x, name in cal.strips if name == net)
-            drawing.track(2, BASE + 1500, trunk + side * TRUNK // 2, cal_x - side * STRIP_METAL // 2)
-            drawing.square(VIA[1], cal_x, BASE + 1500, VIA_CUT)
-            drawing.square(VIA[2], trunk, BASE + 1500, VIA_CUT)
-            drawing.column(3, trunk, BASE + 1300, max(levels[net]) + 200)
+            xs = [x for x, name in cal.strips if name == net]
+            far = (min(xs) if trunk > 0 else max(xs)) - side * STRIP_METAL // 2
+            drawing.track(2, cal_high, trunk + side * TRUNK // 2, far)
+            cal.taps(drawing, cal_high, net)
+            drawing.square(VIA[2], trunk, cal_high, VIA_CUT)
+            drawing.column(3, trunk, cal_high - 200, max(levels[net]) + 200)
         else:
             drawing.column(3, trunk, min(levels[net]) - 200, top)
 
@@ -361,7 +375,7 @@ def chopper(drawing):
         gate_ends[net] = (span[0] + 300, y)
     for end in (islands[0], islands[-1]):
         drawing.box(METAL[1], end.x0, end.top, end.x1, row[0].top + 600 + 6 * 600 + TRACK)
-    return {"trunks": trunks, "top": top, "gates": gate_ends, "cal": cal}
+    return {"trunks": trunks, "top": top, "gates": gate_ends, "cal": cal, "cal_levels": (cal_low, cal_high)}
 
 
 def rings(drawing, x0, y0, x1, y1):
@@ -426,11 +440,11 @@ def core():
     top.label(4, "OUTP", 0, OUTP_BUS)
     top.label(4, "OUTN", 0, OUTN_BUS)
     for net, x in row["trunks"].items():
-        top.label(3, net, x, row["top"] - 300 if net.startswith("IN") else BASE + 1500)
+        top.label(3, net, x, row["top"] - 300 if net.startswith("IN") else row["cal_levels"][1])
     for net, (x, y) in row["gates"].items():
         top.label(2, net, x, y)
     top.label(2, "CALD", 0, row["cal"].bar)
-    top.label(2, "VCMI", 0, BASE + 500)
+    top.label(2, "VCMI", 0, row["cal_levels"][0])
     top.label(1, "VSS", 0, y0 + TIE // 2)
     top.label(1, "VDD", 0, outline[1] + WELL // 2)
 
