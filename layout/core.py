@@ -358,7 +358,8 @@ def chopper(drawing):
     # wiring loads. Q1 and Q2 switch together, as do Q3 and Q4, so each pair may share a side.
     gate_ends = {}
     span = (row[0].x0, row[-1].x1)
-    for k, net in enumerate(["VSS", "GQ1", "GQ2", "VSS", "GQ3", "GQ4", "VSS"]):
+    gate_order = ["VSS", "GQ1", "GQ2", "VSS", "GQ3", "GQ4", "VSS"]
+    for k, net in enumerate(gate_order):
         y = row[0].top + 600 + k * 600
         if net == "VSS":
             drawing.track(2, y, islands[0].x0, islands[-1].x1)
@@ -374,7 +375,7 @@ def chopper(drawing):
         drawing.track(2, y, *span)
         gate_ends[net] = (span[0] + 300, y)
     for end in (islands[0], islands[-1]):
-        drawing.box(METAL[1], end.x0, end.top, end.x1, row[0].top + 600 + 6 * 600 + TRACK)
+        drawing.box(METAL[1], end.x0, end.top, end.x1, row[0].top + len(gate_order) * 600 + TRACK)
     return {"trunks": trunks, "top": top, "gates": gate_ends, "cal": cal, "cal_levels": (cal_low, cal_high)}
 
 
@@ -401,14 +402,14 @@ def rings(drawing, x0, y0, x1, y1):
 
 def core():
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top, half = Drawing("core"), Drawing("core_bank")
+    top, bank_a = Drawing("core"), Drawing("core_bank")
 
     # BANKS A AND B
     names_a = {"HOLDP": "HOLDAP", "HOLDN": "HOLDAN", "OUTP": "OUTP", "OUTN": "OUTN", "GP": "GAP", "GN": "GAN", "GC": "GCA"}
     names_b = {"HOLDP": "HOLDBP", "HOLDN": "HOLDBN", "OUTP": "OUTP", "OUTN": "OUTN", "GP": "GBP", "GN": "GBN", "GC": "GCB"}
-    placed = bank(half, names_a)
-    top.cell.add(gdstk.Reference(half.cell))
-    top.cell.add(gdstk.Reference(half.cell, rotation=math.pi, x_reflection=True))
+    placed = bank(bank_a, names_a)
+    top.cell.add(gdstk.Reference(bank_a.cell))
+    top.cell.add(gdstk.Reference(bank_a.cell, rotation=math.pi, x_reflection=True))
     reach = -min(placed["out"].values()) + 300
     for y in (OUTP_BUS, OUTN_BUS):
         top.track(4, y, -reach, reach, BUS)
