@@ -152,18 +152,38 @@ def post_sfdr(folder):
     }
 
 
+def chip0_margins(found):
+    """Margins of the chip-0 sequence at one BANK edge, in ns, and the difference of the two banks' hold instants."""
+    return {
+        "clear_margin_ns": 1e9 * (found["clear_on"] - found["hold_b"]),
+        "join_margin_ns": 1e9 * (found["track_on"] - found["clear_off"]),
+        "release_margin_ns": 1e9 * (found["release"] - found["track_on"]),
+        "open_margin_ns": 1e9 * (found["dump_open"] - found["release"]),
+        "chip1_margin_ns": 1e9 * (found["chip_1"] - found["dump_open"]),
+        "hold_skew_ps": 1e12 * abs((found["hold_a"] - found["edge_13"]) - (found["hold_b"] - found["edge_14"])),
+    }
+
+
 def post_function(folder):
+    """Swing, calibration time, one-window memory, dump residual, summing-node error and chip-0 margins."""
     text = log(folder)
     found = values(text)
     held = series(found, "held")
     if len(held) != 6:
         raise MeasureError(f"function expects six held windows, found {len(held)}")
+    ramps = [found[f"ramp_{side}_{index}"] for index in range(4) for side in ("max", "min")]
+    probe = found["probe_level"]
+    if not probe > 0:
+        raise MeasureError(f"the gain probe level {probe} is not positive")
     return {
         "held_vppd": float(np.max(held) - np.min(held)),
         "cal_periods": periods(found["t_release"], found["t_done"], WINDOW_S),
+        "held_gain": (found["probe_held_plus"] - found["probe_held_minus"]) / (2 * probe),
         "memory_mv": 1e3 * abs(held[4] - held[1]),
-        "dump_residual_mv": 1e3 * abs(found["dump_after_fs"] - found["dump_after_zero"]),
-        "summing_peak_mv": 1e3 * worst_magnitude(found["summing_max"], found["summing_min"]),
+        "dump_residual_mv": 1e3 * abs(found["residual_after_fs"] - found["residual_after_zero"]),
+        "bank_at_open_mv": 1e3 * abs(found["bank_at_open"]),
+        "summing_ramp_mv": 1e3 * worst_magnitude(*ramps),
+        **chip0_margins(found),
         "cpu_s": cpu_seconds(text),
     }
 

@@ -98,23 +98,70 @@ def write_log(folder, lines):
     (folder / "run.log").write_text("\n".join(lines + ["Total analysis time (seconds) = 30"]) + "\n")
 
 
+FUNCTION_TIMES = {
+    "edge_13": 418.05e-9, "hold_a": 418.70e-9, "edge_14": 450.05e-9, "hold_b": 450.72e-9,
+    "clear_on": 450.90e-9, "clear_off": 451.10e-9, "track_on": 451.25e-9, "release": 451.50e-9,
+    "dump_open": 451.60e-9, "chip_1": 451.95e-9,
+}
+
+
+def function_log(folder, held=(0.5, 0.5004, 0.001, -0.499, 0.5001, 0.0012), times=FUNCTION_TIMES, drop=()):
+    lines = [f"held_{index} = {value}" for index, value in enumerate(held)]
+    lines += ["t_done = 2.617e-07", "t_release = 3.45e-08", "probe_level = 0.05", "probe_held_plus = 0.198",
+              "probe_held_minus = -0.192", "residual_after_fs = 3.0e-4", "residual_after_zero = 1.0e-4",
+              "bank_at_open = -2e-5"]
+    lines += [f"ramp_max_{index} = {0.002 * (index + 1)}" for index in range(4)]
+    lines += [f"ramp_min_{index} = {-0.001 * (index + 1)}" for index in range(4)]
+    lines += [f"{name} = {value:.6e}" for name, value in times.items()]
+    write_log(folder, [line for line in lines if line.split(" =")[0] not in drop])
+
+
 def test_post_function(tmp_path):
-    held = [0.5, 0.5004, 0.001, -0.499, 0.5001, 0.0012]
-    write_log(tmp_path, [f"held_{index} = {value}" for index, value in enumerate(held)] + [
-        "t_done = 2.617e-07", "t_release = 3.45e-08", "dump_after_fs = 3.0e-4", "dump_after_zero = 1.0e-4",
-        "summing_max = 0.012", "summing_min = -0.025"])
+    function_log(tmp_path)
     figures = measure.post_function(tmp_path)
     assert figures["held_vppd"] == pytest.approx(0.9994)
     assert figures["cal_periods"] == pytest.approx((261.7 - 34.5) / 32)
+    assert figures["held_gain"] == pytest.approx(3.9)
     assert figures["memory_mv"] == pytest.approx(0.3, abs=1e-6)
     assert figures["dump_residual_mv"] == pytest.approx(0.2)
-    assert figures["summing_peak_mv"] == pytest.approx(25.0)
+    assert figures["bank_at_open_mv"] == pytest.approx(0.02)
+    assert figures["summing_ramp_mv"] == pytest.approx(8.0)
+    assert figures["clear_margin_ns"] == pytest.approx(0.18)
+    assert figures["join_margin_ns"] == pytest.approx(0.15)
+    assert figures["release_margin_ns"] == pytest.approx(0.25)
+    assert figures["open_margin_ns"] == pytest.approx(0.10)
+    assert figures["chip1_margin_ns"] == pytest.approx(0.35)
+    assert figures["hold_skew_ps"] == pytest.approx(20.0)
     assert figures["cpu_s"] == 30
 
 
+def test_post_function_margins_keep_their_sign(tmp_path):
+    late_clear = dict(FUNCTION_TIMES, clear_on=450.60e-9, dump_open=452.00e-9)
+    function_log(tmp_path, times=late_clear)
+    figures = measure.post_function(tmp_path)
+    assert figures["clear_margin_ns"] == pytest.approx(-0.12)
+    assert figures["chip1_margin_ns"] == pytest.approx(-0.05)
+
+
+def test_post_function_hold_skew_either_bank_late(tmp_path):
+    function_log(tmp_path, times=dict(FUNCTION_TIMES, hold_a=418.74e-9))
+    assert measure.post_function(tmp_path)["hold_skew_ps"] == pytest.approx(20.0)
+    function_log(tmp_path, times=dict(FUNCTION_TIMES, hold_a=418.70e-9))
+    assert measure.post_function(tmp_path)["hold_skew_ps"] == pytest.approx(20.0)
+
+
+def test_post_function_summing_error_in_either_direction(tmp_path):
+    function_log(tmp_path)
+    (tmp_path / "run.log").write_text((tmp_path / "run.log").read_text().replace("ramp_min_2 = -0.003", "ramp_min_2 = -0.011"))
+    assert measure.post_function(tmp_path)["summing_ramp_mv"] == pytest.approx(11.0)
+
+
 def test_post_function_needs_every_figure(tmp_path):
-    write_log(tmp_path, [f"held_{index} = 0.1" for index in range(6)])
+    function_log(tmp_path, drop=("chip_1",))
     with pytest.raises(KeyError):
+        measure.post_function(tmp_path)
+    function_log(tmp_path, held=(0.1,) * 5)
+    with pytest.raises(measure.MeasureError):
         measure.post_function(tmp_path)
     with pytest.raises(measure.MeasureError):
         measure.post_function(tmp_path / "absent")
