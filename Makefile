@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid cosim gds layout-png test signoff typical startup-cal clean
+.PHONY: all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners clean
 
 all: gmid cosim gds
 
@@ -38,8 +38,15 @@ doc/core-layout.png: $(BUILD)/gds/core.gds layout/render.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core's configuration runs beside the channel's, on its own three cores, so its three sfdr runs
+# overlap the channel's longest benches.
 signoff: all
-	signoff run signoff/digra.toml
+	mkdir -p $(BUILD)
+	( signoff run -j 5 signoff/digra.toml > $(BUILD)/signoff-digra.log 2>&1; echo $$? > $(BUILD)/signoff-digra.status ) & \
+	( signoff run -j 3 signoff/core.toml > $(BUILD)/signoff-core.log 2>&1; echo $$? > $(BUILD)/signoff-core.status ) & \
+	wait
+	cat $(BUILD)/signoff-digra.log $(BUILD)/signoff-core.log
+	test "$$(cat $(BUILD)/signoff-digra.status)" = 0 && test "$$(cat $(BUILD)/signoff-core.status)" = 0
 
 typical: all
 	signoff sim signoff/digra.toml function --corner tt
@@ -48,6 +55,12 @@ typical: all
 CORNER ?= ff_hot
 startup-cal: all
 	signoff sim signoff/design.toml startup_cal --corner $(CORNER) --samples 2
+
+# Each block's shortest bench at the crossed corners of signoff/design.toml, run by hand; not part of CI
+CROSSED := ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSED_BENCHES := ota_loop cm_loop startup comparator dac function
+crossed-corners: all
+	for corner in $(CROSSED); do signoff sim signoff/design.toml $(CROSSED_BENCHES) --corner $$corner -j 2 --out $(BUILD)/crossed/$$corner; done
 
 clean:
 	rm -rf $(BUILD) spec

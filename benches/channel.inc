@@ -64,4 +64,3 @@ bservo xdut.xintegrator.cmc 0 i='(v(xdut.xintegrator.cmc)-v(servo))*servo_on*max
 xdut vdd 0 inp inn holdap holdan holdbp holdbn chip bank dump gate rst_n iref done trim0 trim1 trim2 trim3 trim4 trim5 digra
 .include ../cells/digra.spice
 .include ../cells/integrator.spice
-.include ../cosim/trim_logic.spice

@@ -2,6 +2,7 @@
 
 .param t_release={t0+window+0.5n} t_ramp=0
 .include channel.inc
+.include ../cosim/trim_logic.spice
 
 * INPUT
 * Windows 9 and 10 probe the held gain with plus and minus half of full scale at the typical gain. The run stops

@@ -2,6 +2,7 @@
 
 .param t_release={t0+window+0.5n} t_carrier_on=12n t_ramp=0
 .include channel.inc
+.include ../cosim/trim_logic.spice
 .include stimuli/lfsr_chips.inc
 .include carrier.inc
 evdiff vdiff 0 vcarrier 0 1

@@ -9,6 +9,7 @@
 .param t_release={t0+n_release*window+0.5n}
 .csparam t_stop={t0+(n_release+10)*window+29n}
 .include channel.inc
+.include ../cosim/trim_logic.spice
 .include stimuli/lfsr_chips.inc
 vdiff vdiff 0 0
 

@@ -4,6 +4,7 @@
 .lib cornerMOSlv.lib mos_tt_mismatch
 .param t_release={t0-0.5n} t_carrier_on=12n t_ramp=0
 .include channel.inc
+.include ../cosim/trim_logic.spice
 .include stimuli/lfsr_chips.inc
 .include carrier.inc
 

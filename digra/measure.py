@@ -131,23 +131,27 @@ def settle_margins(changes, deadlines):
 
 
 # POST SCRIPTS
-CARRIER_TOLERANCE_DB = 0.5
+CARRIER_TOLERANCE_DB = 0.2
+SPUR_BINS = {"bin10_dbc": 10, "bin11_dbc": 11, "bin15_dbc": 15}  # second harmonic, bank image at fs/2 - f, third harmonic
 
 
 def post_sfdr(folder):
     text = log(folder)
     found = values(text)
-    result = sfdr(series(found, "held"), harmonic_bin=15)
+    held = series(found, "held")
+    result = sfdr(held, harmonic_bin=15)
     carrier_dbfs = 20 * math.log10(result["carrier_peak"] / FULL_SCALE_PEAK)
     if abs(carrier_dbfs - CARRIER_DBFS) > CARRIER_TOLERANCE_DB:
         raise MeasureError(f"the carrier is held at {carrier_dbfs:.2f} dBFS, not {CARRIER_DBFS:g} dBFS")
+    magnitude, _ = spectrum(held)
+    ramps = [found[f"ramp_{side}_{index}"] for index in range(4) for side in ("max", "min")]
     return {
         "sfdr_db": result["sfdr_db"],
         "carrier_bin": result["carrier_bin"],
         "carrier_dbfs": carrier_dbfs,
-        "bin15_dbc": result["spur_dbc"],
+        **{name: 20 * math.log10(max(magnitude[index], 1e-30) / result["carrier_peak"]) for name, index in SPUR_BINS.items()},
         "bin15_phase_deg": result["spur_phase_deg"],
-        "summing_peak_mv": 1e3 * worst_magnitude(found["summing_max"], found["summing_min"]),
+        "summing_ramp_mv": 1e3 * worst_magnitude(*ramps),
         "cpu_s": cpu_seconds(text),
     }
 

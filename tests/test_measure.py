@@ -191,21 +191,36 @@ def test_post_trim_needs_its_table(tmp_path):
         measure.post_trim(tmp_path)
 
 
+RAMPS = [f"ramp_max_{index} = {0.002 * (index + 1)}" for index in range(4)] + [
+    f"ramp_min_{index} = {-0.0015 * (index + 1)}" for index in range(4)]
+
+
 def test_post_sfdr(tmp_path):
-    held = tone(spurs=[(15, -52.0, 0.0), (11, -58.0, 0.0)])
-    write_log(tmp_path, [f"held_{index} = {value:.9e}" for index, value in enumerate(held)] + [
-        "summing_max = 0.02", "summing_min = -0.01"])
+    held = tone(spurs=[(15, -52.0, 0.0), (11, -58.0, 0.0), (10, -61.0, 0.0)])
+    write_log(tmp_path, [f"held_{index} = {value:.9e}" for index, value in enumerate(held)] + RAMPS)
     figures = measure.post_sfdr(tmp_path)
     assert figures["sfdr_db"] == pytest.approx(52.0, abs=0.01)
     assert figures["carrier_dbfs"] == pytest.approx(-1.0, abs=0.01)
     assert figures["bin15_dbc"] == pytest.approx(-52.0, abs=0.01)
+    assert figures["bin11_dbc"] == pytest.approx(-58.0, abs=0.01)
+    assert figures["bin10_dbc"] == pytest.approx(-61.0, abs=0.01)
+    assert figures["summing_ramp_mv"] == pytest.approx(8.0)
 
 
 def test_post_sfdr_refuses_a_carrier_off_level(tmp_path):
-    held = tone(peak=0.4 * 10 ** (-3.3 / 20), spurs=[(15, -52.0, 0.0)])
-    write_log(tmp_path, [f"held_{index} = {value:.9e}" for index, value in enumerate(held)] + [
-        "summing_max = 0.02", "summing_min = -0.01"])
-    with pytest.raises(measure.MeasureError):
+    for level_db in (-1.3, -0.7):
+        held = tone(peak=0.4 * 10 ** (level_db / 20), spurs=[(15, -52.0, 0.0)])
+        write_log(tmp_path, [f"held_{index} = {value:.9e}" for index, value in enumerate(held)] + RAMPS)
+        with pytest.raises(measure.MeasureError):
+            measure.post_sfdr(tmp_path)
+    held = tone(peak=0.4 * 10 ** (-1.15 / 20), spurs=[(15, -52.0, 0.0)])
+    write_log(tmp_path, [f"held_{index} = {value:.9e}" for index, value in enumerate(held)] + RAMPS)
+    assert measure.post_sfdr(tmp_path)["carrier_dbfs"] == pytest.approx(-1.15, abs=0.01)
+
+
+def test_post_sfdr_needs_the_summing_figures(tmp_path):
+    write_log(tmp_path, [f"held_{index} = {value:.9e}" for index, value in enumerate(tone())])
+    with pytest.raises(KeyError):
         measure.post_sfdr(tmp_path)
 
 

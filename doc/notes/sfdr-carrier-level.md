@@ -7,3 +7,5 @@ The bench then ran twice with one mismatch draw. The first pass fitted four held
 We now divide the estimate by a fixed gain at the tone of 1/1.283 in every bench. This is the geometric mean of the first-pass ratios (1.287 at tt, 1.241 at ss_cold, 1.321 at ff_hot, from `signoff sim` of the first pass alone on 2026-12-20, schematic), and it holds the carrier within 0.3 dB of -1 dBFS at each corner. The SFDR bench still fits windows 9 to 12, but in the same run: it stops at 447 ns, alters the carrier's gain source by the ratio (1.005 at tt, 0.970 at ss_cold in `signoff sim` runs on 2026-12-20) and resumes, then measures windows 14 to 45. This costs 1.503 us of simulation in place of 1.790 us. The measurement refuses a record whose carrier is more than 0.5 dB from -1 dBFS.
 
 The two-pass bench needed about 30 minutes at ss_cold on a loaded machine and ran out of signoff's 30-minute limit in a CI run on 2026-12-20, so the bench is now allowed 60 minutes.
+
+The in-run fit now uses windows 2 to 5 and refuses a record whose carrier is more than 0.2 dB from -1 dBFS.
