@@ -179,6 +179,43 @@ def trim_offsets(found):
     }
 
 
+def chip_terms(found):
+    """Offsets after trim on each bank and with each chip stream, and the differences that the quad's charge makes.
+
+    held_1 (bank B) and held_2 (bank A) hold the two clean windows of LFSR chips, steady_b and steady_a two windows of
+    steady chips, and pattern_b and pattern_a two windows of the sfdr pattern.
+    """
+    held = series(found, "held")
+    if len(held) != 3:
+        raise MeasureError(f"expected the reset window and two clean windows, found {len(held)}")
+    lfsr = {"a": held[2], "b": held[1]}
+    steady = {"a": found["steady_a"], "b": found["steady_b"]}
+    pattern = {"a": found["pattern_a"], "b": found["pattern_b"]}
+
+    def mean(pair):
+        return (pair["a"] + pair["b"]) / 2
+
+    return {
+        "offset_a_mv": 1e3 * lfsr["a"],
+        "offset_b_mv": 1e3 * lfsr["b"],
+        "bank_difference_mv": 1e3 * (lfsr["a"] - lfsr["b"]),
+        "offset_steady_mv": 1e3 * worst_magnitude(*steady.values()),
+        "offset_pattern_mv": 1e3 * worst_magnitude(*pattern.values()),
+        "lfsr_steady_mv": 1e3 * (mean(lfsr) - mean(steady)),
+        "pattern_steady_mv": 1e3 * (mean(pattern) - mean(steady)),
+    }
+
+
+def final_code(bits, supply):
+    """The code at the end of a run from the six bit waveforms, bit 0 first."""
+    if len(bits) != 6 or not supply > 0:
+        raise MeasureError("a trim code needs six bits and a supply level")
+    ends = [float(bit[-1]) for bit in bits]
+    if any(abs(end / supply - 0.5) < 0.4 for end in ends):
+        raise MeasureError(f"trim bits end at {ends}, not at logic levels of {supply} V")
+    return int(sum(1 << index for index, end in enumerate(ends) if end > supply / 2))
+
+
 def post_trim(folder):
     text = log(folder)
     found = values(text)
@@ -195,6 +232,8 @@ def post_trim(folder):
         raise MeasureError("the trim code never changed before a GATE edge")
     figures = {
         **offsets,
+        **chip_terms(found),
+        "trim_code": final_code(bits, float(np.max(gate))),
         "trim_margin_ns": 1e9 * min(margins),
         "cpu_s": cpu_seconds(text),
     }
@@ -233,6 +272,133 @@ def post_power(folder):
     return {"power_mw": -1e3 * found["supply_current"] * found["supply_voltage"], "cpu_s": cpu_seconds(text)}
 
 
+# BLOCK BENCHES
+COMPARATOR_EXPECTED = (0, 1, 1, 0, 0, 1, 1, 0)  # DEC after each strobe of the sequence run
+BISECTION_STEPS = 12
+
+
+def level_at(time, signal, moment):
+    """A logic signal at one instant, as 0 or 1 against half way between its rails."""
+    low, high = float(np.min(signal)), float(np.max(signal))
+    return int(np.interp(moment, time, signal) > (low + high) / 2)
+
+
+def comparator_sequence(time, strobe, decision, ready, expected=COMPARATOR_EXPECTED):
+    """Wrong decisions, the slowest DEC change after the strobe, and the least lead of DEC over READY."""
+    rises, falls = crossings(time, strobe, 1), crossings(time, strobe, -1)
+    if len(rises) != len(expected) or len(falls) < len(expected) or falls[0] < rises[0]:
+        raise MeasureError(f"expected {len(expected)} strobes, found {len(rises)} rising and {len(falls)} falling")
+    changes = crossings(time, decision)
+    wrong, delays = 0, []
+    for rise, fall, want in zip(rises, falls, expected):
+        wrong += level_at(time, decision, fall) != want
+        inside = [moment for moment in changes if rise < moment <= fall]
+        if inside:
+            delays.append(inside[0] - rise)
+    if not delays:
+        raise MeasureError("DEC never changed during a strobe")
+    leads = settle_margins(changes, crossings(time, ready, 1))
+    if not leads:
+        raise MeasureError("READY never followed a DEC change")
+    return wrong, max(delays), min(leads)
+
+
+def bisected(found, name):
+    """An offset found by bisection over plus and minus offset_range; one that reached an end was not found."""
+    value, reach = found[name], found["offset_range"]
+    if not reach > 0 or abs(value) >= reach * (1 - 2 / 2 ** BISECTION_STEPS):
+        raise MeasureError(f"{name} = {value} is at the end of the bisection range {reach}")
+    return value
+
+
+def post_comparator(folder):
+    text = log(folder)
+    found = values(text)
+    offset_a, offset_b = bisected(found, "offset_a"), bisected(found, "offset_b")
+    data = Path(folder) / "comparator_sequence.txt"
+    if not data.is_file():
+        raise MeasureError(f"no {data}")
+    time, (strobe, decision, ready) = columns(data.read_text(), 3)
+    wrong, delay, lead = comparator_sequence(time, strobe, decision, ready)
+    return {
+        "offset_mv": 1e3 * (offset_a + offset_b) / 2,
+        "offset_a_mv": 1e3 * offset_a,
+        "offset_b_mv": 1e3 * offset_b,
+        "offset_magnitude_mv": 1e3 * worst_magnitude(offset_a, offset_b),
+        "wrong_decisions": wrong,
+        "decision_ns": 1e9 * delay,
+        "dec_ready_lead_ns": 1e9 * lead,
+        "cpu_s": cpu_seconds(text),
+    }
+
+
+DAC_CODES = 64
+DAC_WINDOWS = 4  # GATE pulses of the settling run
+
+
+def dac_linearity(codes, positive, negative):
+    """Step size, worst DNL and INL in steps, and the largest common-mode current, from the currents at every code."""
+    codes = np.asarray(codes)
+    if len(codes) != DAC_CODES or np.any(np.abs(codes - np.arange(DAC_CODES)) > 1e-6):
+        raise MeasureError(f"expected codes 0 to {DAC_CODES - 1}, found {len(codes)} values")
+    difference = np.asarray(positive) - np.asarray(negative)
+    step = (difference[-1] - difference[0]) / (DAC_CODES - 1)
+    if not step > 0:
+        raise MeasureError(f"the differential current does not rise with the code (step {step})")
+    line = difference[0] + step * np.arange(DAC_CODES)
+    return {
+        "step": step,
+        "dnl": float(np.max(np.abs(np.diff(difference) / step - 1))),
+        "inl": float(np.max(np.abs(difference - line)) / step),
+        "common_mode": float(np.max(np.abs(np.asarray(positive) + np.asarray(negative)))),
+    }
+
+
+def settling_times(time, gate, current, band, guard=0.5e-9, average=1e-9):
+    """For each GATE pulse, the time from the rising edge until the current stays within band of its final value.
+
+    The final value is the mean over the last average seconds before guard ahead of the falling edge, since the
+    falling edge starts to move the current before GATE crosses half supply.
+    """
+    rises, falls = crossings(time, gate, 1), crossings(time, gate, -1)
+    falls = [fall for fall in falls if fall > rises[0]] if rises else []
+    if not rises or len(falls) < len(rises):
+        raise MeasureError(f"found {len(rises)} GATE rises and {len(falls)} falls after them")
+    times = []
+    for rise, fall in zip(rises, falls):
+        end = fall - guard
+        tail = (time >= end - average) & (time <= end)
+        if end - average <= rise or np.count_nonzero(tail) < 2:
+            raise MeasureError(f"the GATE pulse at {rise:.4g} s is too short to settle")
+        final = float(np.trapezoid(current[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+        inside = (time > rise) & (time <= end)
+        outside = time[inside][np.abs(current[inside] - final) > band]
+        times.append(float(outside[-1] - rise) if len(outside) else 0.0)
+    return times
+
+
+def post_dac(folder):
+    text = log(folder)
+    codes_file, settling_file = Path(folder) / "dac_codes.txt", Path(folder) / "dac_settling.txt"
+    for path in (codes_file, settling_file):
+        if not path.is_file():
+            raise MeasureError(f"no {path}")
+    codes, (positive, negative) = columns(codes_file.read_text(), 2)
+    linearity = dac_linearity(codes, positive, negative)
+    time, (gate, positive, negative) = columns(settling_file.read_text(), 3)
+    times = settling_times(time, gate, positive - negative, linearity["step"] / 4)
+    if len(times) != DAC_WINDOWS:
+        raise MeasureError(f"expected {DAC_WINDOWS} GATE pulses, found {len(times)}")
+    return {
+        "dnl_lsb": linearity["dnl"],
+        "inl_lsb": linearity["inl"],
+        "step_na": 1e9 * linearity["step"],
+        "common_mode_na": 1e9 * linearity["common_mode"],
+        "settling_ns": 1e9 * max(times),
+        "cpu_s": cpu_seconds(text),
+    }
+
+
 def log(folder):
     path = Path(folder) / "run.log"
     if not path.is_file():
@@ -241,7 +407,7 @@ def log(folder):
 
 
 POSTS = {"sfdr": post_sfdr, "function": post_function, "trim": post_trim, "power": post_power,
-         "startup_cal": post_startup_cal}
+         "startup_cal": post_startup_cal, "comparator": post_comparator, "dac": post_dac}
 
 
 def main(argv):

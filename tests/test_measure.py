@@ -120,8 +120,11 @@ def test_post_function_needs_every_figure(tmp_path):
         measure.post_function(tmp_path / "absent")
 
 
-def test_post_trim(tmp_path):
-    write_log(tmp_path, ["held_0 = -0.0123", "held_1 = 0.0008", "held_2 = -0.0011"])
+TRIM_LOG = ["held_0 = -0.0123", "held_1 = 0.0008", "held_2 = -0.0011", "steady_b = 0.0004", "steady_a = -0.0002",
+            "pattern_b = 0.0001", "pattern_a = -0.0015"]
+
+
+def write_trim_table(folder):
     time = np.arange(0, 100e-9, 0.05e-9)
     code_bit = np.where(time > 40.2e-9, 1.2, 0.0)
     quiet = np.zeros_like(time)
@@ -130,16 +133,48 @@ def test_post_trim(tmp_path):
     ready = np.where((time % 32e-9 > 5e-9) & (time % 32e-9 < 16e-9), 1.2, 0.0)
     vectors = [code_bit, quiet, quiet, quiet, quiet, quiet, gate, decision, ready]
     rows = [" ".join(f"{moment:.6e} {vector[index]:.6e}" for vector in vectors) for index, moment in enumerate(time)]
-    (tmp_path / "trim_logic.txt").write_text("\n".join(rows) + "\n")
+    (folder / "trim_logic.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_post_trim(tmp_path):
+    write_log(tmp_path, TRIM_LOG)
+    write_trim_table(tmp_path)
     figures = measure.post_trim(tmp_path)
     assert figures["offset_mv"] == pytest.approx(1.1)
     assert figures["offset_untrimmed_mv"] == pytest.approx(12.3)
     assert figures["trim_margin_ns"] == pytest.approx(48.0 - 40.2, abs=0.06)
     assert figures["dec_ready_lead_ns"] == pytest.approx(37.0 - 36.0, abs=0.06)
+    assert figures["trim_code"] == 1
+
+
+def test_post_trim_chip_terms(tmp_path):
+    write_log(tmp_path, TRIM_LOG)
+    write_trim_table(tmp_path)
+    figures = measure.post_trim(tmp_path)
+    assert figures["offset_a_mv"] == pytest.approx(-1.1)
+    assert figures["offset_b_mv"] == pytest.approx(0.8)
+    assert figures["bank_difference_mv"] == pytest.approx(-1.9)
+    assert figures["offset_steady_mv"] == pytest.approx(0.4)
+    assert figures["offset_pattern_mv"] == pytest.approx(1.5)
+    assert figures["lfsr_steady_mv"] == pytest.approx(-0.15 - 0.1)
+    assert figures["pattern_steady_mv"] == pytest.approx(-0.7 - 0.1)
+    write_log(tmp_path, TRIM_LOG[:-1])
+    with pytest.raises(KeyError):
+        measure.post_trim(tmp_path)
+
+
+def test_final_code_reads_bit_zero_first():
+    high, low = np.array([0.0, 1.2]), np.array([1.2, 0.0])
+    assert measure.final_code([high, low, low, low, low, high], 1.2) == 33
+    assert measure.final_code([low, high, high, high, high, low], 1.2) == 30
+    with pytest.raises(measure.MeasureError):
+        measure.final_code([high, low, low, low, low, np.array([0.0, 0.6])], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.final_code([high] * 5, 1.2)
 
 
 def test_post_trim_needs_its_table(tmp_path):
-    write_log(tmp_path, ["held_0 = -0.0123", "held_1 = 0.0008", "held_2 = -0.0011"])
+    write_log(tmp_path, TRIM_LOG)
     with pytest.raises(measure.MeasureError):
         measure.post_trim(tmp_path)
 
@@ -203,3 +238,125 @@ def test_post_startup_cal(tmp_path):
     write_log(tmp_path, ["held_0 = 0.0142", "held_1 = -0.0031", "t_release = 2.0185e-06", "t_done = 2.2518e-06"])
     with pytest.raises(measure.MeasureError):
         measure.post_startup_cal(tmp_path)
+
+
+# COMPARATOR
+def comparator_waves(levels, delays, lead=1.0e-9, window=12e-9, first=1e-9):
+    """STB, DEC and READY of a run of decisions, DEC starting low and moving to each level after its delay."""
+    time = np.arange(0, first + len(levels) * window, 2e-12)
+    strobe, decision, ready = (np.zeros_like(time) for _ in range(3))
+    state = 0
+    for index, (level, delay) in enumerate(zip(levels, delays)):
+        start = first + index * window + 0.3e-9
+        on = (time >= start) & (time < start + 6.7e-9)
+        strobe[on] = 1.2
+        if level != state:
+            decision[time >= start + delay] = 1.2 * level
+            state = level
+        ready[(time >= start + delay + lead) & on] = 1.2
+    return time, strobe, decision, ready
+
+
+def test_comparator_sequence_known_answer():
+    delays = [1.0e-9, 2.5e-9, 1.0e-9, 1.5e-9, 1.0e-9, 1.2e-9, 1.0e-9, 1.1e-9]
+    time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED, delays)
+    wrong, slowest, lead = measure.comparator_sequence(time, strobe, decision, ready)
+    assert wrong == 0
+    assert slowest == pytest.approx(2.5e-9, abs=5e-12)
+    assert lead == pytest.approx(1.0e-9, abs=5e-12)
+    delays[1], delays[7] = delays[7], delays[1]
+    time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED, delays, lead=0.9e-9)
+    assert measure.comparator_sequence(time, strobe, decision, ready)[1:] == (
+        pytest.approx(2.5e-9, abs=5e-12), pytest.approx(0.9e-9, abs=5e-12))
+
+
+def test_comparator_sequence_counts_wrong_decisions():
+    levels = list(measure.COMPARATOR_EXPECTED)
+    levels[1] = 0  # 10 uV up after 0.4 V down, kept low
+    levels[6] = 0
+    time, strobe, decision, ready = comparator_waves(levels, [1e-9] * 8)
+    assert measure.comparator_sequence(time, strobe, decision, ready)[0] == 2
+
+
+def test_comparator_sequence_refuses_a_missing_strobe():
+    time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED[:7], [1e-9] * 7)
+    with pytest.raises(measure.MeasureError):
+        measure.comparator_sequence(time, strobe, decision, ready)
+
+
+def test_bisected_refuses_the_end_of_the_range():
+    assert measure.bisected({"offset_a": -1.2e-3, "offset_range": 8e-3}, "offset_a") == -1.2e-3
+    with pytest.raises(measure.MeasureError):
+        measure.bisected({"offset_a": 7.998e-3, "offset_range": 8e-3}, "offset_a")
+    with pytest.raises(KeyError):
+        measure.bisected({"offset_a": 1e-3}, "offset_a")
+
+
+def test_post_comparator(tmp_path):
+    write_log(tmp_path, ["offset_a = 4.0e-04", "offset_b = -1.0e-03", "offset_range = 8e-3"])
+    time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED, [2e-9] * 8)
+    rows = [f"{moment:.6e} {strobe[index]:.4e} {moment:.6e} {decision[index]:.4e} {moment:.6e} {ready[index]:.4e}"
+            for index, moment in enumerate(time)]
+    (tmp_path / "comparator_sequence.txt").write_text("\n".join(rows) + "\n")
+    figures = measure.post_comparator(tmp_path)
+    assert figures["offset_mv"] == pytest.approx(-0.3)
+    assert figures["offset_magnitude_mv"] == pytest.approx(1.0)
+    assert figures["decision_ns"] == pytest.approx(2.0, abs=0.01)
+    (tmp_path / "comparator_sequence.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.post_comparator(tmp_path)
+
+
+# DAC
+def dac_currents(step=200e-9, common=300e-9, bump=None):
+    codes = np.arange(64)
+    difference = step * (codes - 32.0)
+    if bump:
+        code, share = bump
+        difference[code:] += share * step
+    return codes, common / 2 + difference / 2, common / 2 - difference / 2
+
+
+def test_dac_linearity_known_step():
+    linearity = measure.dac_linearity(*dac_currents(bump=(32, 0.2)))
+    assert linearity["dnl"] == pytest.approx(1.2 / (1 + 0.2 / 63) - 1, rel=1e-6)
+    assert linearity["step"] == pytest.approx(200e-9 * (1 + 0.2 / 63))
+    assert linearity["common_mode"] == pytest.approx(300e-9)
+    assert measure.dac_linearity(*dac_currents(bump=(5, -0.3)))["dnl"] == pytest.approx(1 - 0.7 / (1 - 0.3 / 63), rel=1e-6)
+
+
+def test_dac_linearity_refuses_swapped_or_short_sweeps():
+    codes, positive, negative = dac_currents()
+    with pytest.raises(measure.MeasureError):
+        measure.dac_linearity(codes, negative, positive)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_linearity(codes[:63], positive[:63], negative[:63])
+
+
+def gate_pulses(taus, final=6e-6, window=16e-9):
+    time = np.arange(0, len(taus) * window + 1e-9, 5e-12)
+    gate, current = np.zeros_like(time), np.zeros_like(time)
+    for index, tau in enumerate(taus):
+        rise = index * window + window / 2
+        on = (time >= rise) & (time < rise + window / 2)
+        gate[on] = 1.2
+        current[on] = final * (1 - np.exp(-(time[on] - rise) / tau))
+    return time, gate, current
+
+
+def test_settling_times_known_answer_in_either_order():
+    band = 50e-9
+    time, gate, current = gate_pulses([0.1e-9, 0.2e-9])
+    times = measure.settling_times(time, gate, current, band)
+    assert times[1] == pytest.approx(0.2e-9 * math.log(6e-6 / band), abs=10e-12)
+    assert times[0] == pytest.approx(0.1e-9 * math.log(6e-6 / band), abs=10e-12)
+    time, gate, current = gate_pulses([0.2e-9, 0.1e-9])
+    assert max(measure.settling_times(time, gate, current, band)) == pytest.approx(0.2e-9 * math.log(6e-6 / band), abs=10e-12)
+
+
+def test_settling_times_refuses_an_open_pulse():
+    time, gate, current = gate_pulses([0.1e-9])
+    gate[-10:] = 1.2
+    gate[time > 15e-9] = 1.2
+    with pytest.raises(measure.MeasureError):
+        measure.settling_times(time, gate, current, 50e-9)

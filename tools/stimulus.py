@@ -15,6 +15,8 @@ FIRST_EDGE_NS = 2.0
 EDGE_NS = 0.05
 TONE_HZ = 251 / 32 * 31.25e6
 LFSR_SEED_ALL_ONES = 0x7FF
+TRIM_LFSR_WINDOWS = 9  # reset, calibration and the two clean windows of the trim bench
+TRIM_OTHER_WINDOWS = 2  # each of steady chips and the sfdr pattern
 
 
 def lfsr_chips(count, state=LFSR_SEED_ALL_ONES):
@@ -95,6 +97,11 @@ def write(out):
     (out / "lfsr_chips.inc").write_text(
         header("LFSR chip stream from the all-ones state, 2400 chips")
         + pwl("vchip_logic chip_logic 0", stream, FIRST_EDGE_NS, CHIP_NS))
+    trim = stream[:TRIM_LFSR_WINDOWS * WINDOW_CHIPS] + [1] * (TRIM_OTHER_WINDOWS * WINDOW_CHIPS) + bits * TRIM_OTHER_WINDOWS
+    (out / "trim_chips.inc").write_text(
+        header(f"Trim chips: {TRIM_LFSR_WINDOWS} windows of the LFSR stream from the all-ones state, "
+               f"{TRIM_OTHER_WINDOWS} of steady +1 chips and {TRIM_OTHER_WINDOWS} of the SFDR pattern")
+        + pwl("vchip_logic chip_logic 0", trim, FIRST_EDGE_NS, CHIP_NS))
 
 
 def main():
