@@ -1,6 +1,6 @@
 * DIGRA DAC: every code at DC, then the settling of four codes after the GATE edge, in calibration
 
-.lib cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt_mismatch
 
 vdd vdd 0 {vdd}
 

@@ -12,6 +12,9 @@
 vcarrier_gate carrier_gate 0 pwl(0 1 {t0+7*window-1n} 1 {t0+7*window} 0)
 bvdiff vdiff 0 v=v(vcarrier)*v(carrier_gate)
 
+* COMPARATOR INPUT
+bcomparator_in comparator_in 0 v=v(xdut.xcomparator.inp)-v(xdut.xcomparator.inn)
+
 * FIGURES
 .meas tran t_done when v(done)='vdd/2' rise=1
 .meas tran held_0 find v(held_a) at=62n
@@ -24,9 +27,9 @@ bvdiff vdiff 0 v=v(vcarrier)*v(carrier_gate)
 
 .control
 set num_threads=1
-save v(held_a) v(held_b) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
+save v(comparator_in) v(xdut.stb) v(held_a) v(held_b) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
 tran 100p 447n
-wrdata trim_logic.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
+wrdata trim_logic.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready) v(xdut.stb) v(comparator_in) v(done)
 rusage all
 .endc
 .end

@@ -206,6 +206,35 @@ def chip_terms(found):
     }
 
 
+def search_decisions(time, strobe, ready, decision, comparator_in, done, count=6):
+    """Input and DEC of each decision of the search, the last count READY rises before DONE rises.
+
+    The input is the comparator input at the strobe before each READY rise, and DEC is read at that READY rise.
+    """
+    done_rises = crossings(time, done, 1)
+    if not done_rises:
+        raise MeasureError("DONE never rose")
+    readies = [moment for moment in crossings(time, ready, 1) if moment < done_rises[0]][-count:]
+    strobes = crossings(time, strobe, 1)
+    if len(readies) != count:
+        raise MeasureError(f"a search has {count} decisions, found {len(readies)} READY rises before DONE")
+    found = []
+    for moment in readies:
+        before = [edge for edge in strobes if edge < moment]
+        if not before:
+            raise MeasureError(f"no strobe before the READY rise at {moment:.4g} s")
+        found.append((float(np.interp(before[-1], time, comparator_in)), level_at(time, decision, moment)))
+    return found
+
+
+def threshold_bounds(decisions):
+    """Bounds on the comparator threshold: DEC high means the input lies above it. A bound is None when every
+    decision went the same way."""
+    lower = [value for value, high in decisions if not high]
+    upper = [value for value, high in decisions if high]
+    return (max(lower) if lower else None), (min(upper) if upper else None)
+
+
 def final_code(bits, supply):
     """The code at the end of a run from the six bit waveforms, bit 0 first."""
     if len(bits) != 6 or not supply > 0:
@@ -223,7 +252,7 @@ def post_trim(folder):
     data = Path(folder) / "trim_logic.txt"
     if not data.is_file():
         raise MeasureError(f"no {data}")
-    time, (*bits, gate, decision, ready) = columns(data.read_text(), 9)
+    time, (*bits, gate, decision, ready, strobe, comparator_in, done) = columns(data.read_text(), 12)
     changes = sorted(edge for bit in bits for edge in crossings(time, bit))
     gate_rises = crossings(time, gate, 1)
     margins = settle_margins(changes, gate_rises)
@@ -239,6 +268,10 @@ def post_trim(folder):
     }
     if lead_times:
         figures["dec_ready_lead_ns"] = 1e9 * min(lead_times)
+    lower, upper = threshold_bounds(search_decisions(time, strobe, ready, decision, comparator_in, done))
+    if lower is not None and upper is not None:
+        figures["search_threshold_mv"] = 1e3 * (lower + upper) / 2
+        figures["search_bracket_mv"] = 1e3 * (upper - lower)
     return figures
 
 

@@ -120,18 +120,31 @@ def test_post_function_needs_every_figure(tmp_path):
         measure.post_function(tmp_path / "absent")
 
 
+SEARCH = [(0.0123, 1), (-0.0081, 0), (0.0042, 1), (-0.0019, 0), (0.0011, 1), (-0.0004, 0)]
 TRIM_LOG = ["held_0 = -0.0123", "held_1 = 0.0008", "held_2 = -0.0011", "steady_b = 0.0004", "steady_a = -0.0002",
             "pattern_b = 0.0001", "pattern_a = -0.0015"]
 
 
-def write_trim_table(folder):
-    time = np.arange(0, 100e-9, 0.05e-9)
+def trim_table(search=SEARCH, window=32e-9):
+    """Logic waveforms of a search: decision k strobes at the start of window k + 1, READY 2 ns later, DONE after the last."""
+    time = np.arange(0, (len(search) + 3) * window, 0.05e-9)
+    phase = time % window
     code_bit = np.where(time > 40.2e-9, 1.2, 0.0)
     quiet = np.zeros_like(time)
-    gate = np.where((time % 32e-9) > 16e-9, 1.2, 0.0)
-    decision = np.where(time > 36.0e-9, 1.2, 0.0)
-    ready = np.where((time % 32e-9 > 5e-9) & (time % 32e-9 < 16e-9), 1.2, 0.0)
-    vectors = [code_bit, quiet, quiet, quiet, quiet, quiet, gate, decision, ready]
+    gate = np.where(phase > 16e-9, 1.2, 0.0)
+    strobe = np.where((phase > 0.3e-9) & (phase < 16e-9) & (time > window), 1.2, 0.0)
+    ready = np.where((phase > 2.3e-9) & (phase < 16e-9) | (time < 0.5e-9), 1.2, 0.0)
+    decision, comparator_in = np.zeros_like(time), np.zeros_like(time)
+    for index, (value, high) in enumerate(search):
+        start = (index + 1) * window
+        comparator_in[(time >= start - 16e-9) & (time < start + window - 16e-9)] = value
+        decision[time >= start + 1.3e-9] = 1.2 * high
+    done = np.where(time > (len(search) * window + 10e-9), 1.2, 0.0)
+    return time, [code_bit, quiet, quiet, quiet, quiet, quiet, gate, decision, ready, strobe, comparator_in, done]
+
+
+def write_trim_table(folder, search=SEARCH):
+    time, vectors = trim_table(search)
     rows = [" ".join(f"{moment:.6e} {vector[index]:.6e}" for vector in vectors) for index, moment in enumerate(time)]
     (folder / "trim_logic.txt").write_text("\n".join(rows) + "\n")
 
@@ -158,9 +171,34 @@ def test_post_trim_chip_terms(tmp_path):
     assert figures["offset_pattern_mv"] == pytest.approx(1.5)
     assert figures["lfsr_steady_mv"] == pytest.approx(-0.15 - 0.1)
     assert figures["pattern_steady_mv"] == pytest.approx(-0.7 - 0.1)
-    write_log(tmp_path, TRIM_LOG[:-1])
+    write_log(tmp_path, [line for line in TRIM_LOG if not line.startswith("pattern_a")])
     with pytest.raises(KeyError):
         measure.post_trim(tmp_path)
+
+
+def test_search_decisions_and_bounds_in_either_order(tmp_path):
+    time, vectors = trim_table()
+    decisions = measure.search_decisions(time, vectors[9], vectors[8], vectors[7], vectors[10], vectors[11])
+    assert [high for _, high in decisions] == [high for _, high in SEARCH]
+    assert [value for value, _ in decisions] == pytest.approx([value for value, _ in SEARCH])
+    assert measure.threshold_bounds(decisions) == (pytest.approx(-0.0004), pytest.approx(0.0011))
+    assert measure.threshold_bounds(decisions[::-1]) == (pytest.approx(-0.0004), pytest.approx(0.0011))
+    write_log(tmp_path, TRIM_LOG)
+    write_trim_table(tmp_path)
+    figures = measure.post_trim(tmp_path)
+    assert figures["search_threshold_mv"] == pytest.approx(0.35)
+    assert figures["search_bracket_mv"] == pytest.approx(1.5)
+
+
+def test_search_one_sided_and_short():
+    assert measure.threshold_bounds([(0.01, 1), (0.004, 1)]) == (None, 0.004)
+    assert measure.threshold_bounds([(-0.01, 0), (-0.004, 0)]) == (-0.004, None)
+    time, vectors = trim_table(SEARCH[:5])
+    with pytest.raises(measure.MeasureError):
+        measure.search_decisions(time, vectors[9], vectors[8], vectors[7], vectors[10], vectors[11])
+    vectors[11][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.search_decisions(time, vectors[9], vectors[8], vectors[7], vectors[10], vectors[11], count=5)
 
 
 def test_final_code_reads_bit_zero_first():
