@@ -16,9 +16,12 @@ Cload HOLD VSS 150f
 .ends
 
 * DIFFERENTIAL SOURCE AT VDD/2
-* A bisection step runs the first window alone with the level vd. The sequence run takes all eight windows.
-bsourcep srcp 0 v='vdd/2 + 0.5*v(level)'
-bsourcen srcn 0 v='vdd/2 - 0.5*v(level)'
+* A bisection step runs the first window alone with the level vd. The sequence run takes all four windows.
+* The OTA drives the tracking bank through about 50 ohm.
+bsourcep srcp_drive 0 v='vdd/2 + 0.5*v(level)'
+bsourcen srcn_drive 0 v='vdd/2 - 0.5*v(level)'
+rsourcep srcp_drive srcp 50
+rsourcen srcn_drive srcn 50
 
 xbankap vdd 0 srcp tracka holdap bank_side
 xbankan vdd 0 srcn tracka holdan bank_side
@@ -26,24 +29,21 @@ xbankbp vdd 0 srcp trackb holdbp bank_side
 xbankbn vdd 0 srcn trackb holdbn bank_side
 
 * TIMING
-* Each decision has a 12 ns window: hold edge at 0, strobe from 0.3 to 7 ns, tracking again from 7.5 ns, new level and
-* bank from 8 ns. Bootstrapped track gates stand at VDD/2 + 0.9 VDD, the level that the bank bootstrap reaches.
-.param window=12n t_first=1n track_high={vdd/2 + 0.9*vdd}
+* Each decision has a 32 ns window as in the channel: hold edge at 0, strobe from 0.3 to 16 ns, tracking again from
+* 16.5 ns, new level and bank from 17 ns. Bootstrapped track gates stand at VDD/2 + 0.9 VDD, the level that the bank
+* bootstrap reaches.
+.param window=32n t_first=1n track_high={vdd/2 + 0.9*vdd}
 .param offset_a=0 offset_b=0
-vtrack_logic track_logic 0 pulse(1 0 {t_first-25p} 50p 50p {7.5n-50p} {window})
-vstb_logic stb_logic 0 pulse(0 1 {t_first+0.3n-25p} 50p 50p {6.7n-50p} {window})
-vsela_logic sela_logic 0 pwl(0 {bank_a} {t_first+3*window+8n-25p} {bank_a} {t_first+3*window+8n+25p} 0)
-vselb_logic selb_logic 0 pwl(0 {1-bank_a} {t_first+3*window+8n+25p} {1-bank_a} {t_first+3*window+8n+75p} 1)
+vtrack_logic track_logic 0 pulse(1 0 {t_first-25p} 50p 50p {16.5n-50p} {window})
+vstb_logic stb_logic 0 pulse(0 1 {t_first+0.3n-25p} 50p 50p {15.7n-50p} {window})
+vsela_logic sela_logic 0 pwl(0 {bank_a} {t_first+window+17n-25p} {bank_a} {t_first+window+17n+25p} 0)
+vselb_logic selb_logic 0 pwl(0 {1-bank_a} {t_first+window+17n+25p} {1-bank_a} {t_first+window+17n+75p} 1)
 
-* levels of the sequence: 0.4 V, then 10 uV the other way from the bank's offset, on bank A, then on bank B
+* levels of the sequence: 0.4 V down, then 10 uV up from the offset on bank A, 0.4 V up, then 10 uV down on bank B
 vlevel level 0 pwl(0 {vd}
-+ {t_first+0*window+8n} {vd} {t_first+0*window+8.5n} {offset_a+10u}
-+ {t_first+1*window+8n} {offset_a+10u} {t_first+1*window+8.5n} 0.4
-+ {t_first+2*window+8n} 0.4 {t_first+2*window+8.5n} {offset_a-10u}
-+ {t_first+3*window+8n} {offset_a-10u} {t_first+3*window+8.5n} -0.4
-+ {t_first+4*window+8n} -0.4 {t_first+4*window+8.5n} {offset_b+10u}
-+ {t_first+5*window+8n} {offset_b+10u} {t_first+5*window+8.5n} 0.4
-+ {t_first+6*window+8n} 0.4 {t_first+6*window+8.5n} {offset_b-10u})
++ {t_first+0*window+17n} {vd} {t_first+0*window+17.5n} {offset_a+10u}
++ {t_first+1*window+17n} {offset_a+10u} {t_first+1*window+17.5n} 0.4
++ {t_first+2*window+17n} 0.4 {t_first+2*window+17.5n} {offset_b-10u})
 
 * DRIVERS
 * The track gates follow their own source through 200 ohm, the strobe and the selects come through kit inverters.
@@ -109,7 +109,7 @@ alterparam bank_a = 1
 alterparam offset_a = $&offset_a
 alterparam offset_b = $&offset_b
 reset
-tran 10p 97n
+tran 10p 129n
 wrdata comparator_sequence.txt v(stb) v(dec) v(ready)
 rusage all
 .endc

@@ -49,6 +49,14 @@ def cpu_seconds(text):
     return max(times)
 
 
+def elapsed_seconds(text):
+    """Run time of a deck that loops over several analyses, from the 'Total elapsed time' line that ends the run."""
+    times = [float(value) for value in re.findall(rf"^Total elapsed time \(seconds\) = ({NUMBER})", text, re.M)]
+    if not times:
+        raise MeasureError("no 'Total elapsed time' line: the deck must end with 'rusage all'")
+    return max(times)
+
+
 def spectrum(samples):
     """One-sided magnitude and phase of a coherent record, DC bin dropped, scaled so a full-scale sine reads its peak."""
     samples = np.asarray(samples, dtype=float)
@@ -306,7 +314,7 @@ def post_power(folder):
 
 
 # BLOCK BENCHES
-COMPARATOR_EXPECTED = (0, 1, 1, 0, 0, 1, 1, 0)  # DEC after each strobe of the sequence run
+COMPARATOR_EXPECTED = (0, 1, 1, 0)  # DEC after each strobe of the sequence run
 BISECTION_STEPS = 12
 
 
@@ -361,7 +369,7 @@ def post_comparator(folder):
         "wrong_decisions": wrong,
         "decision_ns": 1e9 * delay,
         "dec_ready_lead_ns": 1e9 * lead,
-        "cpu_s": cpu_seconds(text),
+        "cpu_s": elapsed_seconds(text),
     }
 
 
@@ -428,7 +436,7 @@ def post_dac(folder):
         "step_na": 1e9 * linearity["step"],
         "common_mode_na": 1e9 * linearity["common_mode"],
         "settling_ns": 1e9 * max(times),
-        "cpu_s": cpu_seconds(text),
+        "cpu_s": elapsed_seconds(text),
     }
 
 

@@ -69,6 +69,13 @@ def test_cpu_seconds_needs_the_rusage_line():
         measure.cpu_seconds("Total elapsed time (seconds) = 12.5\n")
 
 
+def test_elapsed_seconds_takes_the_end_of_the_run():
+    text = "Total elapsed time (seconds) = 3.5 \nTotal analysis time (seconds) = 1.0\nTotal elapsed time (seconds) = 42.1 \n"
+    assert measure.elapsed_seconds(text) == 42.1
+    with pytest.raises(measure.MeasureError):
+        measure.elapsed_seconds("Total analysis time (seconds) = 1.0\n")
+
+
 # EDGES AND MARGINS
 def test_crossings_direction():
     time = np.linspace(0, 4e-9, 401)
@@ -95,7 +102,8 @@ def test_columns_refuses_garbled_tables():
 
 # POST SCRIPTS
 def write_log(folder, lines):
-    (folder / "run.log").write_text("\n".join(lines + ["Total analysis time (seconds) = 30"]) + "\n")
+    (folder / "run.log").write_text("\n".join(lines + ["Total analysis time (seconds) = 30",
+                                                      "Total elapsed time (seconds) = 31"]) + "\n")
 
 
 def test_post_function(tmp_path):
@@ -296,28 +304,32 @@ def comparator_waves(levels, delays, lead=1.0e-9, window=12e-9, first=1e-9):
 
 
 def test_comparator_sequence_known_answer():
-    delays = [1.0e-9, 2.5e-9, 1.0e-9, 1.5e-9, 1.0e-9, 1.2e-9, 1.0e-9, 1.1e-9]
+    delays = [1.0e-9, 2.5e-9, 1.0e-9, 1.5e-9]
     time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED, delays)
     wrong, slowest, lead = measure.comparator_sequence(time, strobe, decision, ready)
     assert wrong == 0
     assert slowest == pytest.approx(2.5e-9, abs=5e-12)
     assert lead == pytest.approx(1.0e-9, abs=5e-12)
-    delays[1], delays[7] = delays[7], delays[1]
+    delays[1], delays[3] = delays[3], delays[1]
     time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED, delays, lead=0.9e-9)
     assert measure.comparator_sequence(time, strobe, decision, ready)[1:] == (
         pytest.approx(2.5e-9, abs=5e-12), pytest.approx(0.9e-9, abs=5e-12))
+    assert measure.comparator_sequence(*comparator_waves(measure.COMPARATOR_EXPECTED, [1e-9, 1.5e-9, 1e-9, 2.5e-9]))[1] == (
+        pytest.approx(2.5e-9, abs=5e-12))
 
 
 def test_comparator_sequence_counts_wrong_decisions():
     levels = list(measure.COMPARATOR_EXPECTED)
-    levels[1] = 0  # 10 uV up after 0.4 V down, kept low
-    levels[6] = 0
-    time, strobe, decision, ready = comparator_waves(levels, [1e-9] * 8)
+    levels[3] = 1  # 10 uV down after 0.4 V up, kept high
+    time, strobe, decision, ready = comparator_waves(levels, [1e-9] * 4)
+    assert measure.comparator_sequence(time, strobe, decision, ready)[0] == 1
+    levels[2] = 0
+    time, strobe, decision, ready = comparator_waves(levels, [1e-9] * 4)
     assert measure.comparator_sequence(time, strobe, decision, ready)[0] == 2
 
 
 def test_comparator_sequence_refuses_a_missing_strobe():
-    time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED[:7], [1e-9] * 7)
+    time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED[:3], [1e-9] * 3)
     with pytest.raises(measure.MeasureError):
         measure.comparator_sequence(time, strobe, decision, ready)
 
@@ -332,7 +344,7 @@ def test_bisected_refuses_the_end_of_the_range():
 
 def test_post_comparator(tmp_path):
     write_log(tmp_path, ["offset_a = 4.0e-04", "offset_b = -1.0e-03", "offset_range = 8e-3"])
-    time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED, [2e-9] * 8)
+    time, strobe, decision, ready = comparator_waves(measure.COMPARATOR_EXPECTED, [2e-9] * 4)
     rows = [f"{moment:.6e} {strobe[index]:.4e} {moment:.6e} {decision[index]:.4e} {moment:.6e} {ready[index]:.4e}"
             for index, moment in enumerate(time)]
     (tmp_path / "comparator_sequence.txt").write_text("\n".join(rows) + "\n")

@@ -1,0 +1,51 @@
+# Offset terms after trim
+
+The offset after trim is the comparator threshold seen through the search, plus whatever differs between calibration and operation. We measured the terms one at a time on the samples that read worst in the first cut, with the comparator, DAC, core and integrator of the first cut.
+
+## Runs
+
+All runs are schematic, 2026-12-20.
+
+- trim bench, `signoff sim` at ff_hot and at tt, mismatch samples 1 and 2 each. The bench now reads the two clean windows of LFSR chips on each bank, then two windows of steady chips and two of the sfdr pattern, and bounds the comparator threshold from the comparator input at each of the six strobes of the search and the DEC that followed.
+- the same ff_hot decks with the carrier moved past the end of the run (ngspice on a copy of the run folder's deck), to separate the carrier's memory from the quad's charge.
+- comparator block bench, 8 samples at tt and at ff_hot, and DAC block bench, 8 samples at ss_cold.
+
+Mismatch draws follow the order of the devices in the netlist, so a sample of a block bench is not the same draw as the sample of the same number in the channel. The search bound is the comparator's threshold in the channel sample itself.
+
+## Results
+
+Offsets are held-output differentials in mV, signed where the sign matters. The steady and sfdr values are the mean of banks A and B.
+
+| Term | ff_hot sample 2 | ff_hot sample 1 | tt sample 2 | tt sample 1 |
+|---|---|---|---|---|
+| offset after trim, LFSR chips (the offset row) | 9.26 | 6.23 | 3.34 | 1.82 |
+| offset before trim | 1.07 | 0.31 | 0.12 | 2.93 |
+| trim code | 35 | 33 | 33 | 31 |
+| comparator threshold from the search, no carrier | 5.65 ± 1.47 | 1.95 ± 1.26 | | |
+| comparator threshold from the search, with carrier | | | 1.32 ± 1.03 | 0.53 ± 2.50 |
+| steady chips | 5.36 | 1.81 | 1.19 | -0.85 |
+| LFSR minus steady, no carrier (quad charge) | 0.33 | 0.02 | | |
+| sfdr pattern minus steady | 0.25 | -0.07 | 0.16 | -0.09 |
+| carrier memory, bank B (window 7) | 3.70 | 3.86 | | |
+| carrier memory, bank A (window 8) | 1.61 | 1.70 | | |
+| bank A minus bank B, steady chips | 0.12 | -1.20 | 0.34 | -1.04 |
+
+The carrier memory is the LFSR reading with the carrier minus the reading without it. The tt samples were not rerun without the carrier, so their LFSR minus steady (1.73 and 1.54 mV) still holds the memory.
+
+| Block bench | Corner | Figure |
+|---|---|---|
+| comparator offset, sigma of 8 samples | tt | 1.55 mV |
+| comparator offset, sigma of 8 samples | ff_hot | 2.37 mV |
+| comparator decision for 10 uV after 0.4 V, nominal | ss_cold | 3.94 ns |
+| DAC worst DNL, 8 samples | ss_cold | 0.14 LSB |
+| DAC settling to a quarter step, 8 samples | ss_cold | 0.83 to 1.10 ns |
+
+## Reading
+
+- The comparator offset is the largest term. In ff_hot sample 2 the residual with steady chips (5.36 mV) lies inside the search bound on the comparator threshold (4.18 to 7.12 mV), so the search did its job and stopped on the comparator's own threshold. The block bench gives a sigma of 1.55 mV at tt and 2.37 mV at ff_hot, three and four times the plan's 0.55 mV, so 5.65 mV is a draw of about 2.4 sigma at ff_hot.
+- The carrier memory comes next, 3.70 mV in the first clean window and 1.61 mV in the second. It is the integrator's one-window memory and is tracked under memory in the pending list.
+- The quad's charge injection in operation is small. LFSR chips read 0.33 mV above steady chips at ff_hot sample 2 and 0.02 mV at sample 1, and the sfdr pattern at most 0.25 mV, well inside the 0.5 mV budget.
+- Banks A and B differ by up to 1.20 mV after trim (ff_hot sample 1, 1.04 mV at tt sample 1), against the plan's 0.3 mV sigma for their pedestals. Successive bits are decided on alternate banks, so this difference also moves the search by up to half of it.
+- The DAC meets its DNL target but settles in 0.83 to 1.10 ns at ss_cold against 0.5 ns. The trim code still settles 7.3 ns or more before GATE rises at tt and ff_hot, so the slow settling costs charge in the first half nanosecond of each GATE window but no decision.
+
+The comparator is therefore sized first, see the note on the comparator offset.
