@@ -30,6 +30,17 @@ All runs are the comparator block bench with 8 mismatch samples (schematic, 2026
 
 The cell now holds attempt 1 with two parts of attempt 3 that do not touch the offset: the SR latch and DEC stages at twice the minimum, and the tail gate on CSH, which turns the pair off while CAL is low. During calibration the pair draws about 0.3 mA at tt and 0.7 mA at ff_hot.
 
+From this cell, the last 0.4 ns at ss_cold costs offset at ff_hot. Nominal decisions at ss_cold and weights at ff_hot (latch NMOS, latch PMOS, reset switch of xn), with the share of the three together:
+
+| Change from the cell now | Decision, ss_cold | Weights, ff_hot | Share, ff_hot |
+|---|---|---|---|
+| none | 3.38 ns | 0.207, 0.290, 0.029 | 1.00 mV |
+| 16 um tail, latch PMOS 6/0.3 | 2.99 ns | 0.207, 0.346, 0.040 | 1.18 mV |
+| 16 um tail, latch NMOS 6/0.45 | 3.03 ns | 0.363, 0.310, 0.040 | 1.44 mV |
+| both latches as above | 2.92 ns | 0.331, 0.315, 0.041 | 1.40 mV |
+
+We kept the slower cell, because the offset row of the specification binds and the decision time is a share of the trim timing budget, whose margin to GATE is printed by the trim bench.
+
 | Cell now, 8 samples | tt | ss_cold | ff_hot | First cut |
 |---|---|---|---|---|
 | offset sigma | 0.96 mV | 0.50 mV | 1.72 mV | 1.55 mV (tt), 2.37 mV (ff_hot) |

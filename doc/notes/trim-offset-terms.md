@@ -49,3 +49,20 @@ The carrier memory is the LFSR reading with the carrier minus the reading withou
 - The DAC meets its DNL target but settles in 0.83 to 1.10 ns at ss_cold against 0.5 ns. The trim code still settles 7.3 ns or more before GATE rises at tt and ff_hot, so the slow settling costs charge in the first half nanosecond of each GATE window but no decision.
 
 The comparator is therefore sized first, see the note on the comparator offset.
+
+## After the comparator change
+
+The same trim bench with the comparator of that note (`signoff sim`, samples 1 and 2 at each corner, schematic, 2026-12-20). The comparator's new finger counts change the order of the kit's mismatch draws after it, so the bias and DAC of a sample are not the same draw as before, and the offsets before trim moved.
+
+| Figure | ff_hot 2 | ff_hot 1 | tt 2 | tt 1 | ss_cold 1 | ss_cold 2 |
+|---|---|---|---|---|---|---|
+| offset after trim, LFSR chips | 7.18 | 6.14 | 3.56 | 2.08 | 1.45 | 2.09 |
+| offset before trim | 0.81 | 1.22 | 0.88 | 2.31 | 8.25 | 3.61 |
+| trim code | 34 | 33 | 33 | 31 | 31 | 31 |
+| comparator threshold from the search | 3.11 ± 0.85 | 1.96 ± 1.27 | 1.29 ± 1.01 | 0.48 ± 2.51 | 4.33 ± 4.90 | 0.42 ± 3.24 |
+| steady chips | 3.11 | 1.82 | 1.24 | -0.84 | -0.64 | -3.26 |
+| bank A minus bank B, steady chips | 0.12 | -1.21 | 0.36 | -1.05 | -0.94 | 0.50 |
+| trim code settled before GATE | 7.80 ns | 7.85 ns | 7.07 ns | 7.12 ns | 5.32 ns | 5.26 ns |
+| DEC ahead of READY | 0.89 ns | 0.83 ns | 1.22 ns | 1.11 ns | 1.71 ns | 1.95 ns |
+
+At ff_hot sample 2 the comparator threshold fell from 5.65 to 3.11 mV and the offset with steady chips from 5.36 to 3.11 mV. The offset row still reads 7.18 mV there, because the first clean window carries about 3 mV of the carrier's memory (LFSR minus steady 3.06 mV). Without that memory it would read about 3.5 mV (3.17 mV on bank A with steady chips, plus the 0.33 mV that LFSR chips added before).
