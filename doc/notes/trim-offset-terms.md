@@ -66,3 +66,5 @@ The same trim bench with the comparator of that note (`signoff sim`, samples 1 a
 | DEC ahead of READY | 0.89 ns | 0.83 ns | 1.22 ns | 1.11 ns | 1.71 ns | 1.95 ns |
 
 At ff_hot sample 2 the comparator threshold fell from 5.65 to 3.11 mV and the offset with steady chips from 5.36 to 3.11 mV. The offset row still reads 7.18 mV there, because the first clean window carries about 3 mV of the carrier's memory (LFSR minus steady 3.06 mV). Without that memory it would read about 3.5 mV (3.17 mV on bank A with steady chips, plus the 0.33 mV that LFSR chips added before).
+
+The smallest settling margin of the trim code at ss_cold is set in window 0, before the search starts. The logic's output bridges first drive the reset code 4 ns after the first READY, which follows a strobe at 4.3 ns on a near-zero input, and that first decision took 2.60 ns with the new comparator against 2.20 ns with the first cut (same decks with the first cut's comparator, run by hand, ss_cold samples 1 and 2). Over the search windows the code settles 7.09 ns or more before GATE with the new comparator and 6.47 ns or more with the first cut, because every READY of the search comes 0.6 ns sooner (4.05 to 4.67 ns after the strobe against 4.67 to 5.34 ns). The figure the bench prints, 5.26 ns (5.58 ns with the first cut), still counts window 0.
