@@ -14,11 +14,11 @@ We found each device's weight by a 10 mV source in series with its gate and a bi
 | mux NMOS | 12/0.3 | 0.065 | 0.062 | 0.19 mV | 0.18 mV |
 | reset switches | 0.5/0.13 | 0.003 | | 0.06 mV | |
 
-The kit also draws a length mismatch of 2 nm per device, whatever its width. For the pair at L 1 um this is a 0.2 % current mismatch per device, which reaches the input as 0.3 mV at tt and about 0.6 mV at ff_hot.
+The kit also draws a length mismatch of 2 nm per device, whatever its width. For the pair at L 1 um this is a 0.2 % current mismatch per device, which reaches the input as 0.4 mV at tt and about 0.6 mV at ff_hot.
 
 The weights grow at ff_hot because the pair runs with its gates at VDD/2 = 0.66 V against a threshold of 0.27 V, so its gm/ID is near 5, while at ss_cold (0.54 V against 0.43 V) it is near 15. The pair's gain before the latch engages falls with gm/ID, and every latch term rises with it. At ss_cold the same pair is barely on, which sets the decision time.
 
-The mux weight comes from the strobe. The tail switch charged the pair's sources from VSS at each strobe, which kicked 60 mV of common mode onto the inputs and sent it back through the mux switches, whose resistance mismatch turned part of it into a differential input. The same tail started each decision of the bisection at VSS (the operating point sees no other path), while in a sequence of decisions it was still high, so the block bench read up to two wrong 10 uV decisions after a 0.4 V decision the other way. The channel strobes every window, so that case is the one the search meets.
+The mux weight comes from the strobe. The tail switch charged the pair's sources from VSS at each strobe, which kicked 60 mV of common mode onto the inputs and sent it back through the mux switches, whose resistance mismatch turned part of it into a differential input. The same tail started each decision of the bisection at VSS (the operating point sees no other path), while in a sequence of decisions it was still high. With the first cut the block bench therefore read up to two wrong 10 uV decisions a sample after a 0.4 V decision the other way. Those runs used 12 ns windows. The bench now uses the channel's 32 ns window, because at ss_cold the short tracking left 0.1 mV of the 0.4 V step on the bank.
 
 ## Attempts
 
