@@ -12,4 +12,4 @@ The DAC block bench takes every code at DC with the summing nodes held at the OT
 
 These are from `signoff sim` of the dac bench at each corner (schematic, 2026-12-20). The DNL meets the plan's 0.25 LSB. The settling misses 0.5 ns at every corner, at ss_cold by more than the 0.57 ns of the note on the DAC collectors, which was read on code 0 alone without mismatch. Each GATE edge also puts a spike of up to 25 uA for about 0.2 ns into each summing node, mostly common mode, from the gate switches' channel charge.
 
-The slow part is not yet isolated. The trim code still settles more than 7 ns before GATE rises at tt and ff_hot, so the late current costs a fixed share of charge in every window, which calibration sees and trims with the rest. Settling stays open in the pending list.
+A run of ss_cold sample 6 with the DAC's inner nodes saved (ngspice on a copy of the bench's deck) shows the dummy node at 0.28 V while GATE is low, against the 0.40 V summing nodes. The sinks draw more than the sources and the bleed together, so the dummy diode carries nothing and the node sits where the sinks and sources balance. At each GATE edge the collectors and every source drain then move up by about 120 mV, and the current into the summing nodes settles as they arrive. Whether this step sets the settling is not yet isolated: with a 12-unit bleed the dummy node rose to 0.42 V, but code 0 then took 5.6 ns to settle, not less. The trim code still settles more than 7 ns before GATE rises at tt and ff_hot, so the late current costs a fixed share of charge in every window, which calibration sees and trims with the rest. Settling stays open in the pending list.
