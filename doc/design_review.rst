@@ -82,3 +82,83 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - serious
      - RST_N must stay low, with all clocks running, until at least 1 us after the supply is in range.
      - ``startup_cal`` (``make startup-cal``, run by hand, not in CI) ramps the supply over 1 us with the clocks running and releases RST_N 1 us after the ramp. With mismatch sample 1 the search stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold against a settled start's 31 (offsets after trim 2.32 and 1.18 mV). The second samples, and a release right after the ramp, are still to be run on the ramping supply. The datasheet that states the reset time is *to come*.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as netlists and waveforms, and its CI run was repeated on a clean clone (C1 to C7). One more reviewer then read the revised plan and worked cases by hand (D1 to D6). The figures in the last column come from the runs named there, on the schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A zero window after two +FS windows held +10.1 mV, because the new bank was cleared through the OTA output node and the OTA was left unsettled when the dump opened.
+     - serious
+     - Each bank has its own bootstrapped clear switch across its plates. The whole chip-0 sequence comes from one chain on DUMP, the next bank joins while the outputs are shorted, the outputs are released before the summing nodes, and the dump ends on the falling edge of DUMP (see the note on the chip-0 sequence).
+     - ``function`` prints ``memory_mv``, ``dump_residual_mv`` and ``bank_at_open_mv`` at every corner. The memory is not yet met, and stays in the pending list with its figures.
+   * - C2
+     - About 5 mS of gm left the summing nodes 13 to 15 mV apart through a full-scale ramp, and the held swing short.
+     - serious
+     - A folding OTA with 12.4 to 13.5 mS of input-pair gm, 0.25 to 0.83 V of output range at ss_cold, and phase margins of 84 and 99 degrees or more.
+     - ``ota_loop`` prints ``gm_ms`` and the range, ``function`` and ``sfdr`` print ``summing_ramp_mv``.
+   * - C3
+     - The function drive was set at the typical gain, so at ss_cold it reached only 2.5 % beyond full scale.
+     - moderate
+     - The function bench probes the held gain on two windows at half scale, then drives 25 % beyond full scale at that gain in the same run.
+     - ``function`` prints ``held_gain``.
+   * - C4
+     - The offset after trim read 9.26 mV at ff_hot.
+     - serious
+     - The terms were measured one by one (see the note on the offset terms). The comparator, the largest term in the channel sample, was resized; the carrier's memory is the next.
+     - ``trim`` prints the offset on each bank, with steady chips and with the sfdr pattern; ``comparator`` and ``dac`` print their own terms over 8 samples.
+   * - C5
+     - The noise and loop benches stood resistors in for the quad and bank switches and typed in 45 uV for the DAC.
+     - moderate
+     - The benches use the kit's switches with their gates at the bootstrapped level and the DAC cell in its gated state. The dump and hold kT/C terms stay estimates, and the bench says so.
+     - ``noise``, ``ota_loop`` and ``cm_loop`` at every corner.
+   * - C6
+     - The sfdr run cost 39 CPU minutes at ss_cold, and the drawn core doubles the sfdr runs.
+     - moderate
+     - The sfdr bench holds the trim logic at its levels after calibration and measures windows 8 to 39, and the two configurations run side by side.
+     - Every transient bench prints ``cpu_s``. The README records each bench's CPU time and the solver comparison.
+   * - C7
+     - Three spurs of the first cut sat within 4.4 dB of each other at ss_cold, the worst at -49.4 dBc.
+     - serious
+     - The chopper's chip 31 edge was moved clear of the hold instant, both banks hold on one edge, and the integrator's gain and range were raised.
+     - ``sfdr`` prints the levels of bins 10, 11 and 15 at every corner.
+   * - D1
+     - The quad's charge injection in operation was estimated at 1.6 to 3 mV, unseen by calibration.
+     - serious
+     - Measured before any change: LFSR chips against steady chips differ by 0.02 to 0.33 mV, so no dummies were added.
+     - ``trim`` prints the offset with LFSR chips, steady chips and the sfdr pattern, and their differences.
+   * - D2
+     - A 200 ohm clear switch and a one-plate bootstrap could not clear the bank within chip 0.
+     - serious
+     - A 24/0.13 clear switch whose bootstrap takes its charge from OUTP while the outputs are shorted, and the sequence from one chain.
+     - ``function`` prints the four margins (``clear_margin_ns``, ``join_margin_ns``, ``release_margin_ns``, ``chip1_margin_ns``) and ``open_margin_ns`` at every corner.
+   * - D3
+     - Calibration ran at a fixed VCMI while the OTA ran at the input common mode.
+     - serious
+     - *to come*: VCMI taken from the mean of INP and INN.
+     - The crossed-corner runs at 0.30 and 0.40 V are *to come*, and listed.
+   * - D4
+     - The banks' hold edges were one stage apart, which puts an image at fs/2 - f.
+     - serious
+     - Both track gates fall on the same edge of HLD, and the selects reach them through weak pull-downs.
+     - ``function`` prints ``hold_skew_ps``; ``sfdr`` prints the image bin (bin 11).
+   * - D5
+     - The summing-node error is 2I/gm, so 8 mS would leave 7.8 mV.
+     - moderate
+     - gm of 12.4 mS or more at every corner.
+     - ``ota_loop`` and ``summing_ramp_mv``.
+   * - D6
+     - A drive set from R and Cf sits 10 to 13 % below its aim.
+     - moderate
+     - The function drive and the sfdr tone both come from the held response in the same run; the sfdr figure fails when the fundamental is more than 0.2 dB from -1 dBFS.
+     - ``function`` and ``sfdr``.

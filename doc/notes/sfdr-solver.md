@@ -1,0 +1,13 @@
+# SFDR bench solver settings
+
+The channel decks run at reltol 1e-3, against the configuration's 1e-4, and the sfdr run of 1.311 us still cost 21 CPU minutes at tt. We ran the same sfdr deck three times at tt with ngspice on copies of one deck (schematic core, the boosted OTA of its first round, trim code held at 32, 2026-12-20):
+
+| Solver | SFDR | Bin 15 | Carrier | CPU |
+|---|---|---|---|---|
+| reltol 1e-4 | 67.4 dB | -67.4 dBc | -0.998 dBFS | 3067 s |
+| reltol 1e-3 | 70.7 dB | -70.7 dBc | -0.997 dBFS | 1245 s |
+| reltol 1e-3, trtol 20 | 69.1 dB | -69.1 dBc | -0.997 dBFS | 819 s |
+
+Against the reltol 1e-4 record, the held samples of the other two differ almost wholly at the carrier bin: 2.2 mV for reltol 1e-3 and 5.1 mV for trtol 20, 0.6 and 1.4 % of the carrier, which the in-run fit takes out. No other bin moves by more than 53 uV (reltol 1e-3) or 62 uV (trtol 20), about -75 dBc, so at the 48 dB limit the settings agree within about 0.3 dB.
+
+The sfdr bench therefore adds trtol 20. The other channel decks keep the default, because their figures are differences of a few held samples rather than a spectrum.
