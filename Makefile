@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners clean
+.PHONY: all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners band-sweep clean
 
 all: gmid cosim gds
 
@@ -61,6 +61,11 @@ CROSSED := ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSED_BENCHES := ota_loop cm_loop startup comparator dac function
 crossed-corners: all
 	for corner in $(CROSSED); do signoff sim signoff/design.toml $(CROSSED_BENCHES) --corner $$corner -j 2 --out $(BUILD)/crossed/$$corner; done
+
+# The sfdr test at the seven tones of the band sweep, at tt and ss_cold, run by hand; not part of CI
+BAND_TONES := 1,2,3,4,5,6,7
+band-sweep: all
+	for corner in tt ss_cold; do signoff sim signoff/design.toml sfdr_band --corner $$corner --at tone_index=$(BAND_TONES) -j 4 --out $(BUILD)/band/$$corner; done
 
 clean:
 	rm -rf $(BUILD) spec

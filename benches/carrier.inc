@@ -1,5 +1,3 @@
-.include stimuli/carrier.inc
-
 * WINDOW GAIN FROM THE CORNER'S OWN R AND CF
 * An input resistor and a feedback capacitor of the integrator's geometry are measured in the same run:
 * 10 uA through the resistor, and 10 uA for 10 ns into the capacitor.

@@ -4,6 +4,7 @@
 .include channel.inc
 .include ../cosim/trim_logic.spice
 .include stimuli/lfsr_chips.inc
+.include stimuli/carrier.inc
 .include carrier.inc
 evdiff vdiff 0 vcarrier 0 1
 

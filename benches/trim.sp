@@ -7,6 +7,7 @@
 .include channel.inc
 .include ../cosim/trim_logic.spice
 .include stimuli/trim_chips.inc
+.include stimuli/carrier.inc
 .include carrier.inc
 
 * CARRIER OFF FROM WINDOW 7

@@ -140,25 +140,38 @@ def settle_margins(changes, deadlines):
 
 # POST SCRIPTS
 CARRIER_TOLERANCE_DB = 0.2
-SPUR_BINS = {"bin10_dbc": 10, "bin11_dbc": 11, "bin15_dbc": 15}  # second harmonic, bank image at fs/2 - f, third harmonic
+
+
+def folded(bin_index, count=32):
+    """The bin of the one-sided spectrum where a component at bin_index of a count-point record appears."""
+    bin_index %= count
+    return count - bin_index if bin_index > count // 2 else bin_index
+
+
+def spur_bins(carrier_bin, count=32):
+    """Second and third harmonics of the carrier, and its image at fs/2 - f from banks A and B, as folded bins."""
+    return {"h2_dbc": folded(2 * carrier_bin, count), "h3_dbc": folded(3 * carrier_bin, count),
+            "image_dbc": folded(count // 2 - carrier_bin, count)}
 
 
 def post_sfdr(folder):
     text = log(folder)
     found = values(text)
     held = series(found, "held")
-    result = sfdr(held, harmonic_bin=15)
+    magnitude, _ = spectrum(held)
+    carrier = int(np.argmax(magnitude))
+    bins = spur_bins(carrier, len(held))
+    result = sfdr(held, harmonic_bin=bins["h3_dbc"])
     carrier_dbfs = 20 * math.log10(result["carrier_peak"] / FULL_SCALE_PEAK)
     if abs(carrier_dbfs - CARRIER_DBFS) > CARRIER_TOLERANCE_DB:
         raise MeasureError(f"the carrier is held at {carrier_dbfs:.2f} dBFS, not {CARRIER_DBFS:g} dBFS")
-    magnitude, _ = spectrum(held)
     ramps = [found[f"ramp_{side}_{index}"] for index in range(4) for side in ("max", "min")]
     return {
         "sfdr_db": result["sfdr_db"],
         "carrier_bin": result["carrier_bin"],
         "carrier_dbfs": carrier_dbfs,
-        **{name: 20 * math.log10(max(magnitude[index], 1e-30) / result["carrier_peak"]) for name, index in SPUR_BINS.items()},
-        "bin15_phase_deg": result["spur_phase_deg"],
+        **{name: 20 * math.log10(max(magnitude[index], 1e-30) / result["carrier_peak"]) for name, index in bins.items()},
+        "h3_phase_deg": result["spur_phase_deg"],
         "summing_ramp_mv": 1e3 * worst_magnitude(*ramps),
         "cpu_s": cpu_seconds(text),
     }

@@ -282,10 +282,27 @@ def test_post_sfdr(tmp_path):
     figures = measure.post_sfdr(tmp_path)
     assert figures["sfdr_db"] == pytest.approx(52.0, abs=0.01)
     assert figures["carrier_dbfs"] == pytest.approx(-1.0, abs=0.01)
-    assert figures["bin15_dbc"] == pytest.approx(-52.0, abs=0.01)
-    assert figures["bin11_dbc"] == pytest.approx(-58.0, abs=0.01)
-    assert figures["bin10_dbc"] == pytest.approx(-61.0, abs=0.01)
+    assert figures["h3_dbc"] == pytest.approx(-52.0, abs=0.01)
+    assert figures["image_dbc"] == pytest.approx(-58.0, abs=0.01)
+    assert figures["h2_dbc"] == pytest.approx(-61.0, abs=0.01)
     assert figures["summing_ramp_mv"] == pytest.approx(8.0)
+
+
+def test_post_sfdr_names_spurs_from_the_carrier_bin(tmp_path):
+    # a carrier at bin 3: second harmonic at 6, third at 9, image at 13
+    held = tone(carrier_bin=3, spurs=[(9, -55.0, 0.0), (13, -60.0, 0.0), (6, -65.0, 0.0)])
+    write_log(tmp_path, [f"held_{index} = {value:.9e}" for index, value in enumerate(held)] + RAMPS)
+    figures = measure.post_sfdr(tmp_path)
+    assert figures["carrier_bin"] == 3
+    assert figures["h3_dbc"] == pytest.approx(-55.0, abs=0.01)
+    assert figures["image_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert figures["h2_dbc"] == pytest.approx(-65.0, abs=0.01)
+
+
+def test_folded_bins():
+    assert measure.spur_bins(5) == {"h2_dbc": 10, "h3_dbc": 15, "image_dbc": 11}
+    assert measure.spur_bins(11) == {"h2_dbc": 10, "h3_dbc": 1, "image_dbc": 5}
+    assert measure.folded(27) == 5 and measure.folded(16) == 16 and measure.folded(-3) == 3
 
 
 def test_post_sfdr_refuses_a_carrier_off_level(tmp_path):

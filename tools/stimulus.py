@@ -13,7 +13,9 @@ from digra.channel import CARRIER_DBFS, CHIP_S, FULL_SCALE_PEAK, WINDOW_CHIPS  #
 CHIP_NS = CHIP_S * 1e9
 FIRST_EDGE_NS = 2.0
 EDGE_NS = 0.05
-TONE_HZ = 251 / 32 * 31.25e6
+TONE_NUMBER = 251  # tones are coherent: TONE_NUMBER / 32 of the 31.25 MHz window rate
+TONE_HZ = TONE_NUMBER / 32 * 31.25e6
+BAND_TONES = (5, 85, 165, 251, 331, 411, 509)  # 4.9 to 497.1 MHz, each with its own pattern
 LFSR_SEED_ALL_ONES = 0x7FF
 TRIM_LFSR_WINDOWS = 9  # reset, calibration and the two clean windows of the trim bench
 TRIM_OTHER_WINDOWS = 2  # each of steady chips and the sfdr pattern
@@ -40,13 +42,13 @@ def window_response(pattern, frequency=TONE_HZ, first_chip=1):
     return total, peak
 
 
-def choose_pattern(sequence):
+def choose_pattern(sequence, frequency=TONE_HZ):
     """The 32-chip segment with the largest response whose running integral stays inside full scale at -1 dBFS."""
     headroom = 10 ** (-CARRIER_DBFS / 20)
     best = None
     for start in range(len(sequence)):
         pattern = [sequence[(start + index) % len(sequence)] for index in range(WINDOW_CHIPS)]
-        response, peak = window_response(pattern)
+        response, peak = window_response(pattern, frequency)
         if peak <= abs(response) * headroom and (best is None or abs(response) > abs(best[1])):
             best = (start, response, pattern)
     if best is None:
@@ -88,7 +90,8 @@ def write(out):
     title = f"SFDR pattern: LFSR segment at offset {start}, response {abs(response) * 1e9:.4f} ns at {TONE_HZ / 1e6:.4f} MHz"
     (out / "carrier.inc").write_text(
         header(title)
-        + f".param pattern_response={abs(response):.6e} tone_hz={TONE_HZ:.7e} carrier_peak={FULL_SCALE_PEAK * 10 ** (CARRIER_DBFS / 20):.6f}\n")
+        + f".param pattern_response={abs(response):.6e} tone_hz={TONE_HZ:.7e} tone_number={TONE_NUMBER} "
+        f"carrier_peak={FULL_SCALE_PEAK * 10 ** (CARRIER_DBFS / 20):.6f}\n")
     (out / "sfdr_pattern.inc").write_text(
         header(title)
         + pwl("vchip_logic chip_logic 0", bits, FIRST_EDGE_NS, CHIP_NS, repeat=True)
@@ -104,10 +107,44 @@ def write(out):
         + pwl("vchip_logic chip_logic 0", trim, FIRST_EDGE_NS, CHIP_NS))
 
 
+def write_band(out):
+    """One pattern for each tone of the band sweep, and the parameters of the tone that tone_index selects."""
+    sequence = lfsr_chips(2047)
+    sources, selects = [], {"tone_number": [], "tone_hz": [], "pattern_response": []}
+    for index, number in enumerate(BAND_TONES, start=1):
+        frequency = number / 32 * 31.25e6
+        start, response, pattern = choose_pattern(sequence, frequency)
+        bits = [1 if chip > 0 else 0 for chip in pattern]
+        sources.append(f"* tone {index}: {frequency / 1e6:.4f} MHz, LFSR segment at offset {start}, "
+                       f"response {abs(response) * 1e9:.4f} ns\n"
+                       + pwl(f"vband{index} band{index} 0", bits, FIRST_EDGE_NS, CHIP_NS, repeat=True))
+        selects["tone_number"].append((index, f"{number}"))
+        selects["tone_hz"].append((index, f"{frequency:.7e}"))
+        selects["pattern_response"].append((index, f"{abs(response):.6e}"))
+
+    def chain(pairs):
+        text = "0"
+        for index, value in reversed(pairs):
+            text = f"tone_index == {index} ? {value} : {text}"
+        return "{" + text + "}"
+
+    chips = "0"
+    for index in reversed(range(1, len(BAND_TONES) + 1)):
+        chips = f"tone_index == {index} ? v(band{index}) : {chips}"
+    (out / "band.inc").write_text(
+        header(f"Band sweep: {len(BAND_TONES)} coherent tones, each with its own pattern, chosen by tone_index")
+        + "".join(sources)
+        + "".join(f".param {name}={chain(pairs)}\n" for name, pairs in selects.items())
+        + f".param carrier_peak={FULL_SCALE_PEAK * 10 ** (CARRIER_DBFS / 20):.6f}\n"
+        + f"bchip_logic chip_logic 0 v={chips}\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches/stimuli", type=Path)
-    write(parser.parse_args().out)
+    out = parser.parse_args().out
+    write(out)
+    write_band(out)
 
 
 if __name__ == "__main__":
