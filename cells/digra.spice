@@ -4,7 +4,7 @@
 xclocking VDD VSS CHIP DUMP GATE BANK RST_N CAL PHP PHM TRKA TRKB CLRA CLRB DMP DMPB DMPO CM1 CM2 CALD CALDB SELA SELB CSH STB DUMPL GATEL RSTL clocking
 
 * CHOPPER QUAD AND BANKS
-xcore VDD VSS INP INN XP XN OUTP OUTN HOLDAP HOLDAN HOLDBP HOLDBN VCMI CALD GQ1 GQ2 GQ3 GQ4 GAP GAN GBP GBN GCA GCB core
+xcore VDD VSS INP INN XP XN OUTP OUTN HOLDAP HOLDAN HOLDBP HOLDBN VCMI CALD GQ1 GQ2 GQ3 GQ4 GAP GAN GBP GBN GCAP GCAN GCBP GCBN core
 xbootq1 VDD VSS PHP VDD INP GQ1 bootstrap size=4
 xbootq2 VDD VSS PHP VDD INN GQ2 bootstrap size=4
 xbootq3 VDD VSS PHM VDD INP GQ3 bootstrap size=4
@@ -13,9 +13,12 @@ xbootap VDD VSS TRKA VDD OUTP GAP bootstrap size=2.25
 xbootan VDD VSS TRKA VDD OUTN GAN bootstrap size=2.25
 xbootbp VDD VSS TRKB VDD OUTP GBP bootstrap size=2.25
 xbootbn VDD VSS TRKB VDD OUTN GBN bootstrap size=2.25
-* The clear switches take their bootstrap charge from OUTP while the dump shorts the outputs, so neither bank plate gives any.
-xbootca VDD VSS CLRA VDD OUTP GCA bootstrap size=4
-xbootcb VDD VSS CLRB VDD OUTP GCB bootstrap size=4
+* Each half of a clear switch takes its bootstrap charge from one output, so neither bank plate gives any and the
+* charge is common mode whatever the outputs hold when the clear starts.
+xbootcap VDD VSS CLRA VDD OUTP GCAP bootstrap size=2
+xbootcan VDD VSS CLRA VDD OUTN GCAN bootstrap size=2
+xbootcbp VDD VSS CLRB VDD OUTP GCBP bootstrap size=2
+xbootcbn VDD VSS CLRB VDD OUTN GCBN bootstrap size=2
 
 * INTEGRATOR
 xintegrator VDD VSS XP XN SP SN OUTP OUTN DMP DMPB GDO GDON CM1 CM2 VCM PBT PBS PBC NBC NBS integrator
@@ -42,8 +45,10 @@ CWAP GAP VSS 5f
 CWAN GAN VSS 5f
 CWBP GBP VSS 5f
 CWBN GBN VSS 5f
-CWCA GCA VSS 5f
-CWCB GCB VSS 5f
+CWCAP GCAP VSS 5f
+CWCAN GCAN VSS 5f
+CWCBP GCBP VSS 5f
+CWCBN GCBN VSS 5f
 CWDO GDO VSS 5f
 CWDON GDON VSS 5f
 CWINP INP VSS 10f $ pad to the quad and two bootstraps

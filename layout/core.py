@@ -14,7 +14,7 @@ SIZES = {
     "chopper": (24.0, 4, 0.13),  # XMQ1 to XMQ4
     "cal": (2.0, 1, 0.13),  # XMCP, XMCN
     "bank": (12.0, 3, 0.13),  # XMAP, XMAN, XMBP, XMBN
-    "clear": (24.0, 4, 0.13),  # XMCA, XMCB
+    "clear": (24.0, 4, 0.13),  # XMCA and XMCA2, XMCB and XMCB2, one half each
 }
 DUMMY_FINGERS = 2  # at each end of the chopper row, with the chopper's finger
 CAP_SIDE = 25.82  # cap_cmim w = l, 1 pF
@@ -195,8 +195,8 @@ def bank(drawing, names):
     half = clear // 2
 
     plan = [("bank", [names["GP"]] * fingers, alternate(out_p, hold_p, fingers)),
-            ("clear", [names["GC"]] * half, alternate(hold_p, hold_n, half)),
-            ("clear", [names["GC"]] * half, alternate(hold_n, hold_p, half)),
+            ("clear", [names["GCP"]] * half, alternate(hold_p, hold_n, half)),
+            ("clear", [names["GCN"]] * half, alternate(hold_n, hold_p, half)),
             ("bank", [names["GN"]] * fingers, alternate(out_n, hold_n, fingers)[::-1])]
     widths = [len(gates) * (STRIP + finger(kind)[1]) + STRIP for kind, gates, _ in plan]
     x = centre - (sum(widths) + (len(plan) - 1) * ISLAND_GAP) // 2
@@ -225,7 +225,7 @@ def bank(drawing, names):
 
     # GATE LINES ON THE GATE CONTACTS
     gate_lines = {}
-    for net, members in ((names["GP"], [track_p]), (names["GC"], [clear_1, clear_2]), (names["GN"], [track_n])):
+    for net, members in ((names["GP"], [track_p]), (names["GCP"], [clear_1]), (names["GCN"], [clear_2]), (names["GN"], [track_n])):
         for island in members:
             for _, xs in island.groups:
                 drawing.square(VIA[1], Island.centre(xs), island.bar, VIA_CUT)
@@ -405,8 +405,8 @@ def core():
     top, bank_a = Drawing("core"), Drawing("core_bank")
 
     # BANKS A AND B
-    names_a = {"HOLDP": "HOLDAP", "HOLDN": "HOLDAN", "OUTP": "OUTP", "OUTN": "OUTN", "GP": "GAP", "GN": "GAN", "GC": "GCA"}
-    names_b = {"HOLDP": "HOLDBP", "HOLDN": "HOLDBN", "OUTP": "OUTP", "OUTN": "OUTN", "GP": "GBP", "GN": "GBN", "GC": "GCB"}
+    names_a = {"HOLDP": "HOLDAP", "HOLDN": "HOLDAN", "OUTP": "OUTP", "OUTN": "OUTN", "GP": "GAP", "GN": "GAN", "GCP": "GCAP", "GCN": "GCAN"}
+    names_b = {"HOLDP": "HOLDBP", "HOLDN": "HOLDBN", "OUTP": "OUTP", "OUTN": "OUTN", "GP": "GBP", "GN": "GBN", "GCP": "GCBP", "GCN": "GCBN"}
     placed = bank(bank_a, names_a)
     top.cell.add(gdstk.Reference(bank_a.cell))
     top.cell.add(gdstk.Reference(bank_a.cell, rotation=math.pi, x_reflection=True))
@@ -435,7 +435,7 @@ def core():
     for names, sign in ((names_a, 1), (names_b, -1)):
         for key in ("HOLDP", "HOLDN"):
             top.label(3, names[key], sign * placed["hold"][names_a[key]], LANDING + 1000)
-        for key in ("GP", "GN", "GC"):
+        for key in ("GP", "GN", "GCP", "GCN"):
             x, y = placed["gates"][names_a[key]]
             top.label(2, names[key], sign * x, y)
     top.label(4, "OUTP", 0, OUTP_BUS)

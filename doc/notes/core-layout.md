@@ -4,7 +4,7 @@ The core cell (chopper quad, CAL short, hold banks A and B with their clear swit
 
 ## Floor plan
 
-The four 1 pF capacitors lie in a row along the bottom in the order CAP, CAN, CBN, CBP. Bank A is drawn once, left of the centre line, and bank B is its mirror image, so the two banks see exactly the same wiring to OUTP and OUTN and to their plates. Above the gap between a bank's two capacitors sit its track switch on the P side, the two halves of its clear switch, and its track switch on the N side. Each hold node goes down on Metal3 to a TopVia1 and a TopMetal1 strap onto its top plate. OUTP and OUTN run on two Metal4 buses of equal length under the switches. A grounded TopMetal1 strip runs between the two banks (see the note on the hold node capacitance).
+The four 1 pF capacitors lie in a row along the bottom in the order CAP, CAN, CBN, CBP. Bank A is drawn once, left of the centre line, and bank B is its mirror image, so the two banks see exactly the same wiring to OUTP and OUTN and to their plates. Above the gap between a bank's two capacitors sit its track switch on the P side, the two halves of its clear switch, and its track switch on the N side. The two clear halves have gates of their own (GCAP and GCAN for bank A), because their bootstraps take their charge from opposite outputs. Each hold node goes down on Metal3 to a TopVia1 and a TopMetal1 strap onto its top plate. OUTP and OUTN run on two Metal4 buses of equal length under the switches. A grounded TopMetal1 strip runs between the two banks (see the note on the hold node capacitance).
 
 The chopper row sits above the centre line with the CAL short below it:
 
@@ -29,7 +29,7 @@ Every port is labelled in the top cell on the metal named here.
 | VCMI, CALD | Metal2 | on the CAL short |
 | OUTP, OUTN | Metal4 | the two buses, at the centre line |
 | HOLDAP, HOLDAN, HOLDBP, HOLDBN | Metal3 | down to the top plate straps |
-| GAP, GAN, GCA, GBP, GBN, GCB | Metal2 | gate lines on the bank switches |
+| GAP, GAN, GCAP, GCAN, GBP, GBN, GCBP, GCBN | Metal2 | gate lines on the bank switches |
 | VSS | Metal1 | substrate ring |
 | VDD | Metal1 | n-well ring |
 
