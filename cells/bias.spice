@@ -9,8 +9,8 @@ XMB3 PBC IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * TAIL BIAS AND PMOS SOURCES
 * two fingers of the tail device, 10 uA
 XMB4 PBT PBT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
-* twelve fingers of the output source, 10 uA, so each OTA source carries 0.16 mA
-XMB8 PBC PBC VDD VDD sg13_lv_pmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u
+* six fingers of the output source, 10 uA, so each OTA source carries 0.16 mA
+XMB8 PBC PBC VDD VDD sg13_lv_pmos w=30u l=1u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
 * about 14 uA into one booster tail finger
 XMB5 NBS PBT VDD VDD sg13_lv_pmos w=18u l=0.3u ng=3 as=6.12p ad=6.12p ps=38.04u pd=38.04u
 XMB10 NBS NBS VSS VSS sg13_lv_nmos w=3.5u l=0.5u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
@@ -29,13 +29,13 @@ XMB9 VSS VFOLD NBC NBC sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u
 
 * HALF-CIRCUIT REPLICA
 * One sixteenth of one OTA half with the pair at VCMI: 9 tail fingers, 6 pair fingers, 2 sinks, 2 cascodes and
-* 12 output-source fingers, with a booster at a third of the OTA's. The sinks are driven from the replica's output,
+* 6 output-source fingers, with a booster at a third of the OTA's. The sinks are driven from the replica's output,
 * so PBS settles at the sink gate that balances the OTA at that output level, which is the refresh level of the CMFB.
 XMB12 TAILX PBT VDD VDD sg13_lv_pmos w=54u l=0.3u ng=9 as=18.36p ad=18.36p ps=114.1u pd=114.1u
 XMB13 FOLDX VCMI TAILX TAILX sg13_lv_pmos w=30u l=0.2u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
 XMB14 FOLDX PBS VSS VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=2.38p ps=15.36u pd=15.36u
 XMB15 PBS GCX FOLDX VSS sg13_lv_nmos w=7u l=0.3u ng=2 as=2.38p ad=2.38p ps=15.36u pd=15.36u
-XMB17 PBS PBC VDD VDD sg13_lv_pmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u
+XMB17 PBS PBC VDD VDD sg13_lv_pmos w=30u l=1u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
 * replica booster
 XMB18 SHIFTX PBT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
 XMB19 VSS FOLDX SHIFTX SHIFTX sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u

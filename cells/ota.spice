@@ -19,10 +19,12 @@ XM5 OUTN GCN FOLDN VSS sg13_lv_nmos w=140u l=0.3u ng=40 as=47.6p ad=47.6p ps=307
 XM6 OUTP GCP FOLDP VSS sg13_lv_nmos w=140u l=0.3u ng=40 as=47.6p ad=47.6p ps=307.2u pd=307.2u
 
 * OUTPUT SOURCES
-* 192 fingers of the PBC diode's 5/2, 0.16 mA, gm/ID 20 (pmos ss_cold) and no cascode, so the output reaches 0.83 V
-* at 1.08 V with gm/gds near 300 at mid-rail
-XM9 OUTN PBC VDD VDD sg13_lv_pmos w=960u l=2u ng=192 as=326.4p ad=326.4p ps=2051u pd=2051u
-XM10 OUTP PBC VDD VDD sg13_lv_pmos w=960u l=2u ng=192 as=326.4p ad=326.4p ps=2051u pd=2051u
+* 96 fingers of the PBC diode's 5/1, 0.16 mA, gm/ID 20 (pmos ss_cold) and no cascode, so the output reaches 0.83 V
+* at 1.08 V with gm/gds near 190 at mid-rail
+* L 1 rather than 2: at L 2 the model's induced gate noise of these two devices was the largest OTA term at the held
+* output, and the shorter device trades about 3 dB of DC gain for 0.28 dB of dynamic range at ff_hot.
+XM9 OUTN PBC VDD VDD sg13_lv_pmos w=480u l=1u ng=96 as=163.2p ad=163.2p ps=1025u pd=1025u
+XM10 OUTP PBC VDD VDD sg13_lv_pmos w=480u l=1u ng=96 as=163.2p ad=163.2p ps=1025u pd=1025u
 
 * CASCODE BOOSTERS
 * Each folding node is held at the level that NBC carries less one source-follower step. A PMOS follower lifts the
