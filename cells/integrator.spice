@@ -14,11 +14,13 @@ XCFN SN OUTP cap_cmim w={cf_w} l={cf_l}
 
 * DUMP SWITCHES
 * Summing nodes sit near 0.35 V, so a plain NMOS conducts with DMP high.
-* 40 um, widened until the Cf discharge no longer set the residual at ss_cold
-XMD1 SP DMP SN VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
+* 240 um. When the output dump closes, the Cf discharge current crosses this switch, and its drop is the step
+* that the OTA inputs see. At 40 um it reached 170 mV at ss_cold, steered the whole tail and cut off a cascode, and
+* the boosters took about 10 ns to recover.
+XMD1 SP DMP SN VSS sg13_lv_nmos w=240u l=0.13u ng=48 as=81.6p ad=81.6p ps=512.6u pd=512.6u
 * half-size dummies take back the channel charge when DMP falls
-XMD2 SP DMPB SP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
-XMD3 SN DMPB SN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
+XMD2 SP DMPB SP VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=40.8p ad=40.8p ps=256.3u pd=256.3u
+XMD3 SN DMPB SN VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=40.8p ad=40.8p ps=256.3u pd=256.3u
 * two halves with gates bootstrapped from OUTP and OUTN, 30 um in all for the same reason
 XMD4 OUTP GDO OUTN VSS sg13_lv_nmos w=15u l=0.13u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u
 XMD5 OUTP GDON OUTN VSS sg13_lv_nmos w=15u l=0.13u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u

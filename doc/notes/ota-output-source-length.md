@@ -17,6 +17,6 @@ The cost is output resistance. gm/gds of the source falls from about 290 to 190,
 | folding pole over loop unity-gain frequency (ota_loop) | 3.66 | 3.52 | 3.69 |
 | differential phase margin (ota_loop) | 84.7 deg | 84.9 deg | 85.7 deg |
 | common-mode phase margin (cm_loop) | 102.1 deg | 114.5 deg | 96.8 deg |
-| common-mode error 1 us after the ramp (startup) | 6.9 mV | 17.4 mV | 7.4 mV |
+| common-mode error 1 us after the ramp (startup) | 6.9 mV | 17.4 mV | 7.3 mV |
 
 The figures are those of the design with both changes. At ff_hot the row now holds by 0.04 dB, so any further capacitance at the summing nodes must be paid for elsewhere in the noise.
