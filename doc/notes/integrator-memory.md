@@ -22,7 +22,7 @@ The first three rows were judged on a hand-run copy of the function deck, 290 ns
 | 1 | No boosters. Cascode gates at NBC, which the replica's booster servos so that the replica's folding node sits at the reference. Currents unchanged. | 23.0 mV | 106.8 mV | DC gain 45.9 dB at ss_cold (ota_loop) | no |
 | 2 | As 1 with the sinks at 1.2 mA, close to the tail, and 0.56 mA sources at L 1, so a steered tail no longer cuts a cascode off | 5.0 mV | 95.3 mV | DC gain 39.0 dB and range 0.33 to 0.75 V at ss_cold; the 170 mV step still steers more than the sinks take, and the dump residual at ss_cold grew to 45 mV | no |
 | 3 | Output sources at L 1 (see the note on the length of the output sources), summing-node switch XMD1 from 40 to 120 um, dummies to 60 um | 21.0 mV | 45.1 mV | dump residual 0.02 mV at ss_cold | step to 4 |
-| 4 | As 3 with XMD1 240 um and 120 um dummies (function testbench) | 16.9 mV | 31.0 mV | 11.0 mV at ff_hot; summing_ramp 19.0, 18.1 and 16.9 mV | yes |
+| 4 | As 3 with XMD1 240 um and 120 um dummies, which holds the step near 70 mV at ss_cold (function testbench) | 16.9 mV | 31.0 mV | 11.0 mV at ff_hot; summing_ramp 19.0, 18.1 and 16.9 mV | yes |
 
 The L 1 sources alone left 118.8 mV at ss_cold on the short deck. A booster capacitor of 0.9 pF on top of row 4 kept 83 deg of phase margin but read 16.3 and 35.2 mV on the short deck, with summing-node errors of 27 mV, so it was dropped.
 
@@ -45,10 +45,18 @@ The power testbench reads 4.01 mW at tt. The memory still misses 0.4 mV by a fac
 
 ## What row 4 leaves
 
-The rest is the recovery of the boosters. Two changes outside the OTA's present port lists remove most of it. We tried them on the short deck only, and neither is in the design:
+The rest is the recovery of the boosters. Equalizing the folding nodes and the booster outputs during the dump removes most of it, but it needs CM1 and GDO inside ota_amplifier, whose port list is fixed, so it is not in the design. We tried an 80 um NMOS across FOLDN and FOLDP on CM1 and a 40 um NMOS across GCN and GCP on GDO, on top of row 4, in a copy of the project:
 
-- An 80 um NMOS across FOLDN and FOLDP on CM1 and a 40 um NMOS across GCN and GCP on GDO, which needs CM1 and GDO as ports of ota_amplifier. With the 40 um summing-node switch it read 1.4 mV at tt and 33.8 mV at ss_cold, with the 240 um switch 1.5 mV at tt and 4.3 mV at ss_cold. The equalizers' channel charge then adds a steady 7 to 11 mV at the held output, which the trim takes out, and they would need dummies.
-- A bootstrapped DMP, which would give the summing-node switch the overdrive that XMD4 and XMD5 have and a smaller step at ss_cold for less width.
+| Figure (function, schematic, 2026-12-20) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| memory_mv | 1.30 mV | 3.88 mV | 0.89 mV |
+| summing_ramp_mv | 14.94 mV | 13.83 mV | 16.01 mV |
+| dump_residual_mv | 0.03 mV | 0.77 mV | 0.13 mV |
+| bank_at_open_mv | 11.12 mV | 7.47 mV | 12.47 mV |
+
+On the short deck the same equalizers with the 40 um summing-node switch read 1.4 mV at tt and 33.8 mV at ss_cold, so ss_cold needs both changes. The equalizers' channel charge adds a steady 7 to 12 mV at the held output, which is most of bank_at_open_mv above and which the trim takes out. They would need dummies. The summing-node error falls only to 14 mV, and its cause is not yet isolated.
+
+A bootstrapped DMP would give the summing-node switch the overdrive that XMD4 and XMD5 have. It is a clocking change and was not tried.
 
 With the equalizers in place, what remains at tt follows the output common mode. The bank clear bootstraps take their charge from OUTP alone and start before the output dump closes, so the charge they take depends on the sign of the last window. The folding-node common mode at the release then differs by 28 mV and the output common mode by 7 mV between the two cases, and their recovery reaches the differential output.
 
