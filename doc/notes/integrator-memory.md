@@ -54,7 +54,7 @@ The rest is the recovery of the boosters. Equalizing the folding nodes and the b
 | dump_residual_mv | 0.03 mV | 0.77 mV | 0.13 mV |
 | bank_at_open_mv | 11.12 mV | 7.47 mV | 12.47 mV |
 
-On the short deck the same equalizers with the 40 um summing-node switch read 1.4 mV at tt and 33.8 mV at ss_cold, so ss_cold needs both changes. The equalizers' channel charge adds a steady 7 to 12 mV at the held output, which is most of bank_at_open_mv above and which the trim takes out. They would need dummies. The summing-node error falls only to 14 mV, and its cause is not yet isolated.
+On the short deck the same equalizers with the 40 um summing-node switch read 1.4 mV at tt and 33.8 mV at ss_cold, so ss_cold needs both changes. The equalizers' channel charge adds a steady 7 to 12 mV at the held output, which is most of bank_at_open_mv above and which the trim takes out. They would need dummies. The summing-node error stays at 14 to 16 mV, and its cause is not yet isolated.
 
 A bootstrapped DMP would give the summing-node switch the overdrive that XMD4 and XMD5 have. It is a clocking change and was not tried.
 
