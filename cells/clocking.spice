@@ -71,7 +71,7 @@ XNDX VDD VSS DUMPN DUMPJ DUMPX clocking_nand2 wn=2 wp=4 $ high from the DUMP edg
 XNDM VDD VSS STEP1 DUMPX DMPN clocking_nand2 wn=6 wp=6 $ drives XOD and XOC1
 XOD VDD VSS DMPN DMP clocking_inv wn=8 wp=16 fn=2 fp=4 $ 40 um summing-node switch and XODB
 XODB VDD VSS DMP DMPB clocking_inv wn=4 wp=8 fp=2 $ 40 um of dummies
-XOC1 VDD VSS DMPN CM1 clocking_inv wn=2 wp=4 $ CMFB switches
+XOC1 VDD VSS DMPN CM1 clocking_inv wn=6 wp=12 fp=2 $ 80 um folding-node equalizer in the OTA
 
 * CMFB HOLD PHASE
 * CM2 falls with DUMP and rises two stages after both DUMP and DMP are low, so the bootstrapped refresh gate is off first.

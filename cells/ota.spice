@@ -1,4 +1,11 @@
-.subckt ota_amplifier VDD VSS INP INN OUTP OUTN CMC PBT PBC NBC NBS
+.subckt ota_amplifier VDD VSS INP INN OUTP OUTN CMC PBT PBC NBC NBS CM1 GDO
+
+* DUMP EQUALIZERS
+* The Cf discharge steers the tail to one side, and the boosters on their 1.8 pF would take about 10 ns to come
+* back. The folding nodes are shorted while the summing nodes are, and the booster outputs while the outputs are,
+* so every window starts from the same state.
+XEQF FOLDN CM1 FOLDP VSS sg13_lv_nmos w=80u l=0.13u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
+XEQG GCN GDO GCP VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 
 * INPUT PAIR AND TAIL
 * 288 fingers of the PBT diode's 6/0.3, about 1.26 mA at ss_cold and 0.16 V across the tail at 0.40 V input common mode
@@ -100,7 +107,7 @@ XM26 PBS GDO SENSEN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 .ends
 
 .subckt ota VDD VSS INP INN OUTP OUTN VCM CM1 CM2 GDO CMS CMC PBT PBS PBC NBC NBS
-XAMPLIFIER VDD VSS INP INN OUTP OUTN CMC PBT PBC NBC NBS ota_amplifier
-* CM1 has no load here. The refresh runs from GDO, which is high in the same window.
+XAMPLIFIER VDD VSS INP INN OUTP OUTN CMC PBT PBC NBC NBS CM1 GDO ota_amplifier
+* The refresh runs from GDO, which is high while the outputs are shorted. CM1 drives the folding-node equalizer.
 XCMFB VDD VSS OUTP OUTN CMS VCM PBS GDO CM2 ota_cmfb
 .ends
