@@ -17,7 +17,7 @@ vdmpb dmpb 0 {vdd}
 * The ideal loop through the inductor only sets the output common mode at DC.
 .subckt loop_copy VDD CMIN CM1 CM2 DMP DMPB X Y
 iref VDD iref 10u
-xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
+xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs CMIN CMIN bias
 xfront VDD 0 CMIN CMIN xp xn quad_front
 xnet VDD 0 xp xn sp sn outp outn DMP DMPB 0 0 integrator_network
 xdac VDD 0 sp sn idac dac_gated

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 
 * REFERENCE FROM THE BIAS CELL
 iref vdd iref 10u
-xbias vdd 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
+xbias vdd 0 iref vcm vcmi idac pbt pbs pbc nbc nbs sp sn bias
 
 * SUMMING NODES
 * The OTA holds SP and SN at its input common mode, the port's 0.40 V at 1.08 V and 0.35 V otherwise. Each source

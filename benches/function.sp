@@ -31,7 +31,7 @@ vchip_logic chip_logic 0 pwl(0 1 {t0+14*window+1n-25p} 1 {t0+14*window+1n+25p} 0
 .control
 set num_threads=1
 save v(vdd) v(probe_level) v(held_a) v(held_b) v(done) v(rst_n) v(dump) v(chip) v(sum_diff) v(out_diff) v(holdap) v(holdan) v(holdbp) v(holdbn)
-+ v(xdut.outp) v(xdut.outn) v(xdut.sp) v(xdut.gap) v(xdut.gbp) v(xdut.gca) v(xdut.gcb) v(xdut.dmp) v(xdut.gdo)
++ v(xdut.outp) v(xdut.outn) v(xdut.sp) v(xdut.gap) v(xdut.gbp) v(xdut.gcap) v(xdut.gcbp) v(xdut.dmp) v(xdut.gdo)
 + v(xdut.gq1) v(xdut.gq2) v(xdut.gq3) v(xdut.gq4) v(inp) v(inn)
 
 * GAIN PROBE
@@ -51,7 +51,7 @@ let done_level = v(done) - v(vdd)/2
 let dump_level = v(dump) - v(vdd)/2
 let bank_a_gate = v(xdut.gap) - v(xdut.outp)
 let bank_b_gate = v(xdut.gbp) - v(xdut.outp)
-let clear_gate = v(xdut.gca) - v(holdap)
+let clear_gate = v(xdut.gcap) - v(holdap)
 let release_gate = v(xdut.gdo) - v(xdut.outp)
 let dump_gate = v(xdut.dmp) - v(xdut.sp)
 let chip_gate = v(xdut.gq3) - v(inp)

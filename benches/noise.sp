@@ -20,7 +20,7 @@ xfront vdd 0 drivep driven xp xn quad_front
 * INTEGRATOR, BIAS, GATED DAC AND BOTH BANKS
 * The ideal loop through the inductor only sets the output common mode at DC.
 iref vdd iref 10u
-xbias vdd 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
+xbias vdd 0 iref vcm vcmi idac pbt pbs pbc nbc nbs drivep driven bias
 xint vdd 0 xp xn sp sn outp outn dmp dmpb 0 0 cm1 cm2 vcm pbt pbs pbc nbc nbs integrator
 xdac vdd 0 sp sn idac dac_gated
 xbanks vdd 0 outp outn vcm holdp holdn bank_pair

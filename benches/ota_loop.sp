@@ -18,7 +18,7 @@ vdmpb dmpb 0 {vdd}
 * The ideal loop through the inductor only sets the output common mode at DC.
 .subckt loop_copy VDD CMIN CM1 CM2 DMP DMPB X1 X2 Y1 Y2
 iref VDD iref 10u
-xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
+xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs CMIN CMIN bias
 xfront VDD 0 CMIN CMIN xp xn quad_front
 xnet VDD 0 xp xn Y1 Y2 outp outn DMP DMPB 0 0 integrator_network
 xdac VDD 0 Y1 Y2 idac dac_gated
@@ -42,7 +42,7 @@ iin 0 xin dc 0 ac -0.5
 * difference for the output range.
 .subckt ota_copy VDD CMIN CM1 CM2 INP INN OUTP OUTN
 iref VDD iref 10u
-xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
+xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs CMIN CMIN bias
 rdac idac 0 300k
 xota VDD 0 INP INN OUTP OUTN vcm CM1 CM2 0 cmc cmc pbt pbs pbc nbc nbs ota
 ecm servo 0 vol='max(0, min(v(VDD), v(pbs) + 20*((v(OUTP)+v(OUTN))/2 - v(vcm))))'

@@ -12,16 +12,21 @@ bcm2 cm2 0 v=v(vdd)*v(cm2unit)
 bdmp dmp 0 v=v(vdd)*v(dmpunit)
 bdmpb dmpb 0 v=v(vdd)*(1-v(dmpunit))
 vhold hold 0 pwl 0 1 1u 1 1.001u 0
+
+* INPUT COMMON MODE
+* The driving stage ramps with the supply to the port's common mode, 0.40 V at 1.08 V and 0.35 V otherwise.
+.param vincm={vdd < 1.1 ? 0.40 : 0.35}
+vcmin cmin 0 pwl 0 0 1u {vincm}
 .model railswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * ONE INTEGRATOR WITH BIAS AND ONE BANK
 * The bootstrapped dump gate is modelled as OUTP + VDD while DMP is high.
-.subckt start_copy VDD CM1 CM2 DMP DMPB HOLD RAIL OUTP OUTN
+.subckt start_copy VDD CMIN CM1 CM2 DMP DMPB HOLD RAIL OUTP OUTN
 iref VDD iref 10u
-xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs bias
+xbias VDD 0 iref vcm vcmi idac pbt pbs pbc nbc nbs CMIN CMIN bias
 rdac idac 0 300k
-rqp vcmi xp 110
-rqn vcmi xn 110
+rqp CMIN xp 110
+rqn CMIN xn 110
 xint VDD 0 xp xn sp sn OUTP OUTN DMP DMPB gdo gdo CM1 CM2 vcm pbt pbs pbc nbc nbs integrator
 bgdo gdo 0 v=v(DMP)*(1+v(OUTP)/max(v(VDD),0.1))
 rbp OUTP hp 150
@@ -34,8 +39,8 @@ sp OUTP RAIL HOLD 0 railswitch
 sn OUTN RAIL HOLD 0 railswitch
 .ends
 
-xhigh vdd cm1 cm2 dmp dmpb hold vdd outph outnh start_copy
-xlow vdd cm1 cm2 dmp dmpb hold 0 outpl outnl start_copy
+xhigh vdd cmin cm1 cm2 dmp dmpb hold vdd outph outnh start_copy
+xlow vdd cmin cm1 cm2 dmp dmpb hold 0 outpl outnl start_copy
 
 .control
 set num_threads=1

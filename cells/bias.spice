@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF VCM VCMI IDAC PBT PBS PBC NBC NBS
+.subckt bias VDD VSS IREF VCM VCMI IDAC PBT PBS PBC NBC NBS INP INN
 
 * REFERENCE MIRROR
 * gm/ID 10 at L 1 (nmos ss_cold): 8.6 uA/um, 10 uA per branch
@@ -61,9 +61,11 @@ XR1 VDD VCM VSS rppd w=0.5u l=23u b=0 m=1
 XR2 VCM VSS VSS rppd w=0.5u l=23u b=0 m=1
 * 2 pF, three times the share plates that each refresh connects
 XCB5 VCM VSS cap_cmim w=36.5u l=36.5u
-* 34 and 14 kohm, 10 kohm source resistance
-XR3 VDD VCMI VSS rppd w=0.5u l=65.1u b=0 m=1
-XR4 VCMI VSS VSS rppd w=0.5u l=26.65u b=0 m=1
+* VCMI is the mean of INP and INN through 100 kohm halves, so calibration and the replica run at the input common
+* mode that the driving stage sets. A differential carrier cancels in it.
+XR3 INP VCMI VSS rppd w=0.5u l=192u b=0 m=1
+XR4 INN VCMI VSS rppd w=0.5u l=192u b=0 m=1
+* 2 pF, 100 ns with the halves
 XCB6 VCMI VSS cap_cmim w=36.5u l=36.5u
 
 * ESTIMATED WIRE LOADS

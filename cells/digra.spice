@@ -33,7 +33,7 @@ xcomparator VDD VSS HOLDAP HOLDAN HOLDBP HOLDBN SELA SELB CSH STB DEC READY comp
 xlogic VDD VSS READY DEC RSTL DUMPL GATEL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL DONE trim_logic
 
 * BIAS
-xbias VDD VSS IREF VCM VCMI IDAC PBT PBS PBC NBC NBS bias
+xbias VDD VSS IREF VCM VCMI IDAC PBT PBS PBC NBC NBS INP INN bias
 
 
 * ESTIMATED WIRE LOADS
