@@ -57,5 +57,6 @@ let worst_mv = (high_mv + low_mv)/2 + abs(high_mv - low_mv)/2
 echo "cm_error_high_rail_mv = $&high_mv"
 echo "cm_error_low_rail_mv = $&low_mv"
 echo "cm_error_mv = $&worst_mv"
+rusage all
 .endc
 .end

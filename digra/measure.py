@@ -484,7 +484,12 @@ def log(folder):
     return path.read_text(errors="replace")
 
 
-POSTS = {"sfdr": post_sfdr, "function": post_function, "trim": post_trim, "power": post_power,
+def post_cpu(folder):
+    """CPU time of a transient block bench whose figures the deck prints itself."""
+    return {"cpu_s": cpu_seconds(log(folder))}
+
+
+POSTS = {"cpu": post_cpu, "sfdr": post_sfdr, "function": post_function, "trim": post_trim, "power": post_power,
          "startup_cal": post_startup_cal, "comparator": post_comparator, "dac": post_dac}
 
 

@@ -322,6 +322,14 @@ def test_post_sfdr_needs_the_summing_figures(tmp_path):
         measure.post_sfdr(tmp_path)
 
 
+def test_post_cpu(tmp_path):
+    write_log(tmp_path, ["cm_error_mv = 7.0"])
+    assert measure.post_cpu(tmp_path) == {"cpu_s": 30}
+    (tmp_path / "run.log").write_text("cm_error_mv = 7.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.post_cpu(tmp_path)
+
+
 def test_post_power_sign_and_scale(tmp_path):
     write_log(tmp_path, ["supply_current = -2.5e-03", "supply_voltage = 1.2"])
     assert measure.post_power(tmp_path)["power_mw"] == pytest.approx(3.0)

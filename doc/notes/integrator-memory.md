@@ -43,23 +43,19 @@ Function testbench, schematic, 2026-12-20, against the same testbench on the OTA
 
 The power testbench reads 4.01 mW at tt. The memory still misses 0.4 mV by a factor of 27 to 77, and the summing-node error misses 6 mV by a factor of 3. The held swing fell at ss_cold, where the previous figure carried part of the memory.
 
-## What row 4 leaves
+## Equalizers during the dump
 
-The rest is the recovery of the boosters. Equalizing the folding nodes and the booster outputs during the dump removes most of it, but it needs CM1 and GDO inside ota_amplifier, whose port list is fixed, so it is not in the design. We tried an 80 um NMOS across FOLDN and FOLDP on CM1 and a 40 um NMOS across GCN and GCP on GDO, on top of row 4, in a copy of the project:
+Row 4 left the boosters to settle inside the next window. An 80 um NMOS now shorts FOLDN to FOLDP while CM1 (the summing-node dump phase) is high, and a 40 um NMOS shorts GCN to GCP while GDO (the output dump gate) is high, so every window starts from the same state of the folding stage. CM1 and GDO became ports of ota_amplifier; the port list of ota did not change. At the same time each bank's clear switch was split into two halves whose bootstraps take their charge from OUTP and OUTN, because the clear starts before the output dump closes at ss_cold (see the note on the chip-0 sequence).
 
-| Figure (function, schematic, 2026-12-20) | tt | ss_cold | ff_hot |
+| | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| memory_mv | 1.30 mV | 3.88 mV | 0.89 mV |
-| summing_ramp_mv | 14.94 mV | 13.83 mV | 16.01 mV |
-| dump_residual_mv | 0.03 mV | 0.77 mV | 0.13 mV |
-| bank_at_open_mv | 11.12 mV | 7.47 mV | 12.47 mV |
+| memory_mv | 0.92 | 3.56 | 0.85 |
+| summing_ramp_mv | 17.2 | 12.8 | 17.0 |
+| dump_residual_mv | 0.07 | 1.01 | 0.03 |
+| bank_at_open_mv | 11.7 | 7.0 | 13.4 |
 
-On the short deck the same equalizers with the 40 um summing-node switch read 1.4 mV at tt and 33.8 mV at ss_cold, so ss_cold needs both changes. The equalizers' channel charge adds a steady 7 to 12 mV at the held output, which is most of bank_at_open_mv above and which the trim takes out. They would need dummies. The summing-node error stays at 14 to 16 mV, and its cause is not yet isolated.
-
-A bootstrapped DMP would give the summing-node switch the overdrive that XMD4 and XMD5 have. It is a clocking change and was not tried.
-
-With the equalizers in place, what remains at tt follows the output common mode. The bank clear bootstraps take their charge from OUTP alone and start before the output dump closes, so the charge they take depends on the sign of the last window. The folding-node common mode at the release then differs by 28 mV and the output common mode by 7 mV between the two cases, and their recovery reaches the differential output.
+These are the function bench's held values and measures (extracted core, 2026-12-20). The figures of that run's post script were lost to a stale probe name in the deck, so the table was read from its log. The memory still misses 0.4 mV at every corner, by nine times at ss_cold. The equalizers' channel charge leaves a steady 7 to 13 mV at the held output, which the trim takes out, and dummies for them are not tried yet. The summing-node error over chips 4 to 31 is still three times the 2I/gm of the ramp, and its cause is not yet isolated.
 
 ## Cost of row 4
 
-The wider switch loads DMP and DMPB about six times more. DMP now opens 45 ps later at ss_cold, and the margin from the dump opening to the chopper's chip 1 edge fell from 0.19 to 0.15 ns at tt and from 0.13 to 0.09 ns at ff_hot (function). The switch's junctions at the summing nodes lower the loop unity-gain frequency at ss_cold from 349 to 302 MHz (ota_loop), which raises the folding-pole ratio to 3.52, and they raise the noise, which leaves the dynamic range at ff_hot 0.04 dB above the specification's limit.
+The wider switch loads DMP and DMPB about six times more. DMP now opens 45 ps later at ss_cold, and the margin from the dump opening to the chopper's chip 1 edge fell from 0.19 to 0.15 ns at tt and from 0.13 to 0.09 ns at ff_hot (function). The summing nodes carry about 0.2 pF more, which lowers the loop unity-gain frequency and raises the folding-pole ratio.
