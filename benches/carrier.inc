@@ -9,10 +9,12 @@ rauxc auxc 0 1e12
 
 * GAIN AT THE TONE AGAINST T/(R CF)
 * The channel holds less than pattern_response/(R Cf) of a 245 MHz tone, mainly because the loop's unity-gain frequency
-* is near the tone. The first pass of the sfdr bench measured the shortfall
-* as 1/1.287 at tt, 1/1.241 at ss_cold and 1/1.321 at ff_hot (schematic, signoff sim of that pass alone on 2026-12-20);
-* tone_gain is their geometric mean, which puts the carrier within 0.3 dB of -1 dBFS at each corner.
-.param tone_gain={1/1.283}
+* is near the tone. The in-run fit of the sfdr bench read the shortfall as 1/1.148 at tt, 1/1.176 at ss_cold and
+* 1/1.141 at ff_hot (extracted core, signoff sim on 2026-12-20) while it fitted the sinusoid alone, which the held
+* offset biased by up to 0.3 dB; with a constant in the fit it read 1/1.137 at tt (schematic core, ngspice on a copy
+* of the deck). tone_gain is the geometric mean of the first three, which puts the carrier within about 0.2 dB of
+* -1 dBFS at each corner.
+.param tone_gain={1/1.155}
 
 * CARRIER AT -1 DBFS OF THE HELD OUTPUT
 * amplitude = v(carrier_gain) * carrier_peak * R * Cf / (tone_gain * pattern_response), ramped in over 5 ns from t_carrier_on.

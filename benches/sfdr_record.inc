@@ -9,7 +9,7 @@ set num_threads=1
 save v(held_a) v(held_b) v(sum_diff) v(target) v(tone)
 
 * AMPLITUDE FIT
-* carrier.inc sets the carrier from a fixed estimate of the gain at 245 MHz, good to 0.3 dB. The run stops after window 5,
+* carrier.inc sets the carrier from a fixed estimate of the gain at 245 MHz, good to 0.2 dB. The run stops after window 5,
 * fits the held samples of windows 2 to 5 to the tone's sinusoid, scales the carrier to -1 dBFS at this corner and
 * resumes, so window 6 is mixed and windows 8 to 39 are measured. The stop must be deleted before resuming, because
 * its condition would hold again at once.
@@ -30,14 +30,19 @@ let s0 = sin(2*theta)
 let s1 = sin(3*theta)
 let s2 = sin(4*theta)
 let s3 = sin(5*theta)
+* least squares for the sinusoid and a constant, because the held output carries an offset of up to 13 mV before
+* any trim, which biases a fit of the sinusoid alone by 0.3 dB
 let scc = c0*c0 + c1*c1 + c2*c2 + c3*c3
 let sss = s0*s0 + s1*s1 + s2*s2 + s3*s3
 let scs = c0*s0 + c1*s1 + c2*s2 + c3*s3
+let sc = c0 + c1 + c2 + c3
+let ss = s0 + s1 + s2 + s3
 let shc = fit_0*c0 + fit_1*c1 + fit_2*c2 + fit_3*c3
 let shs = fit_0*s0 + fit_1*s1 + fit_2*s2 + fit_3*s3
-let det = scc*sss - scs*scs
-let fit_a = (shc*sss - shs*scs)/det
-let fit_b = (shs*scc - shc*scs)/det
+let sh = fit_0 + fit_1 + fit_2 + fit_3
+let det = scc*(sss*4 - ss*ss) - scs*(scs*4 - ss*sc) + sc*(scs*ss - sss*sc)
+let fit_a = (shc*(sss*4 - ss*ss) - scs*(shs*4 - ss*sh) + sc*(shs*ss - sss*sh))/det
+let fit_b = (scc*(shs*4 - ss*sh) - shc*(scs*4 - ss*sc) + sc*(scs*sh - shs*sc))/det
 let fit_peak = sqrt(fit_a*fit_a + fit_b*fit_b)
 let carrier_scale = fit_target/fit_peak
 print fit_peak carrier_scale

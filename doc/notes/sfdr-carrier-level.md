@@ -9,3 +9,5 @@ We now divide the estimate by a fixed gain at the tone of 1/1.283 in every bench
 The two-pass bench needed about 30 minutes at ss_cold on a loaded machine and ran out of signoff's 30-minute limit in a CI run on 2026-12-20, so the bench is now allowed 60 minutes.
 
 The in-run fit now uses windows 2 to 5 and refuses a record whose carrier is more than 0.2 dB from -1 dBFS.
+
+With the boosted OTA the gain at the tone rose, and tone_gain is now 1/1.155 (see the comment in `benches/carrier.inc`). The first sfdr runs of that OTA at tt and ff_hot then failed the 0.2 dB check with the carrier at -1.21 and -1.34 dBFS (extracted core, 2026-12-20). The held output carries an offset of 7 to 13 mV before any trim, from the dump equalizers in the OTA, and a fit of the sinusoid alone to four samples turns it into a 0.3 dB error of amplitude. The fit now solves for the sinusoid and a constant.
