@@ -43,10 +43,13 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the gm/ID tables and the trim logic, then runs the whole channel at typical (the `function` bench) |
+| `make typical` | builds the gm/ID tables, the trim logic and the core's GDS, then runs the whole channel at typical (the `function` bench) |
 | `make test` | builds, then runs the Python tests of the measurement scripts and of the trim search model |
-| `make signoff` | runs `signoff run signoff/digra.toml`, every bench at every corner of its rows |
-| `make startup-cal CORNER=ff_hot` | runs by hand, outside CI, a calibration from a supply ramp with the 1 us minimum reset (`signoff/design.toml`, two mismatch samples, about 30 CPU minutes each) |
+| `make signoff` | runs `signoff run` on `signoff/digra.toml` (the channel, every bench at every corner of its rows) and `signoff/core.toml` (the drawn core) side by side, and prints both |
+| `make gds`, `make layout-png` | draws the core into `build/gds/core.gds` and renders `doc/core-layout.png` from it |
+| `make crossed-corners` | runs by hand each block's shortest bench and the function bench at the crossed corners of `signoff/design.toml` |
+| `make band-sweep` | runs by hand the sfdr test at seven tones from 4.9 to 497.1 MHz at tt and ss_cold (about 20 CPU minutes a tone) |
+| `make startup-cal CORNER=ff_hot` | runs by hand a calibration from a supply ramp with the 1 us minimum reset (two mismatch samples, about 30 CPU minutes each) |
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `make signoff`.
 
@@ -55,9 +58,11 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `digra.spice` is the channel top and `integrator.spice` the level above the OTA |
+| `layout/` | the gdstk script that draws the core, and the script that renders its picture |
 | `rtl/`, `cosim/` | the trim search in SystemVerilog, its `d_cosim` wrapper and bridges |
 | `benches/` | the ngspice decks that signoff runs; `stimuli/` is written by `tools/stimulus.py` |
 | `digra/` | measurement scripts run after the decks, and the reference model of the trim search |
 | `tools/` | gm/ID tables from the kit (`gmid.py`) and the bench stimuli (`stimulus.py`) |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list, and `design.toml` for benches run by hand |
-| `doc/` | the design review and the notes on design failures |
+| `signoff/` | the two sign-off configurations, the locked limits, the pending list, and `design.toml` for benches run by hand |
+| `tests/` | the Python tests, and under `faults/` the planted faults that signoff applies to a copy |
+| `doc/` | the design review, the notes on design failures and the layout picture |

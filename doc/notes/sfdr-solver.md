@@ -1,4 +1,4 @@
-# SFDR bench solver settings
+# Solver settings of the channel benches
 
 The channel decks run at reltol 1e-3, against the configuration's 1e-4, and the sfdr run of 1.311 us still cost 21 CPU minutes at tt. We ran the same sfdr deck three times at tt with ngspice on copies of one deck (schematic core, the boosted OTA of its first round, trim code held at 32, 2026-12-20):
 
@@ -11,3 +11,5 @@ The channel decks run at reltol 1e-3, against the configuration's 1e-4, and the 
 Against the reltol 1e-4 record, the held samples of the other two differ almost wholly at the carrier bin: 2.2 mV for reltol 1e-3 and 5.1 mV for trtol 20, 0.6 and 1.4 % of the carrier, which the in-run fit takes out. No other bin moves by more than 53 uV (reltol 1e-3) or 62 uV (trtol 20), about -75 dBc, so at the 48 dB limit the settings agree within about 0.3 dB.
 
 The sfdr bench therefore adds trtol 20. The other channel decks keep the default, because their figures are differences of a few held samples rather than a spectrum.
+
+The trim bench, 447 ns with mismatch sample 1 at tt, was run the same way (schematic core, ngspice on copies of one deck, 2026-12-20). trtol 20 and a maximum step of 500 ps changed neither its time nor its figures, so its step is not set by the truncation error; 28 % of its time points were rejected. reltol 2e-3 took 536 s and the trapezoidal rule 469 s, against 610 s, and neither moved the three held offsets (-6.654, 0.788 and 1.230 mV) by more than 0.03 mV. The trim bench therefore uses the trapezoidal rule, because it runs 24 times in a sign-off.
