@@ -38,11 +38,11 @@ doc/core-layout.png: $(BUILD)/gds/core.gds layout/render.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core's configuration runs beside the channel's, on its own three cores, so its three sfdr runs
-# overlap the channel's longest benches.
+# The drawn core's configuration runs beside the channel's, so its three sfdr runs overlap the channel's 24 trim
+# runs; for the first 20 minutes the two together run eleven simulations on eight cores.
 signoff: all
 	mkdir -p $(BUILD)
-	( signoff run -j 5 signoff/digra.toml > $(BUILD)/signoff-digra.log 2>&1; echo $$? > $(BUILD)/signoff-digra.status ) & \
+	( signoff run -j 8 signoff/digra.toml > $(BUILD)/signoff-digra.log 2>&1; echo $$? > $(BUILD)/signoff-digra.status ) & \
 	( signoff run -j 3 signoff/core.toml > $(BUILD)/signoff-core.log 2>&1; echo $$? > $(BUILD)/signoff-core.status ) & \
 	wait
 	cat $(BUILD)/signoff-digra.log $(BUILD)/signoff-core.log

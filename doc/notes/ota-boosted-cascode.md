@@ -50,3 +50,5 @@ The function testbench, with the first cut's chip-0 sequence (schematic, 2026-12
 | dump_residual_mv | | 1.8 mV | | 3.1 mV |
 
 The power testbench reads 3.91 mW at tt against the first cut's 2.43 mW (the OTA and bias cell draw 2.47 mA there). The held swing rises by 10 %, as the halved summing-node error predicts. The summing-node peak does not fall, so it is set by the chip-0 transient rather than by the ramp. The one-window memory is three times the first cut's. In that sequence the new bank is cleared through the OTA outputs, and the boosted stage recovers from it more slowly. The cause is not yet isolated between the 0.16 mA output sources, which limit the positive slew, and the boosters' 1.8 pF, which slow their recovery after the dump. The revised sequence clears each bank with its own switch and takes this load off the OTA, so the memory must be measured again on it.
+
+The memory was measured again on the revised sequence and is treated in the note on the one-window memory, which also gives the present figures of the OTA after its output sources went to L 1 and the dump equalizers were added.

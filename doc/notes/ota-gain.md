@@ -11,3 +11,5 @@ Three longer-device variants were simulated at ss_cold and ff_hot, with the repl
 | NMOS cascodes L 1 um only | 0.8 to 1.0 dB | 77 to 82 deg | output range at ss_cold narrows by 40 mV per side |
 
 None of them kept both the start-up row and the output range, so the amplifier keeps its first-cut sizes. More gain at 1.08 V needs a different folding stage, for example a lower sink current with a separate current source for the output branch.
+
+The boosted folding stage (see its note) replaced this amplifier and reaches 55.5 to 56.2 dB in the loop.
