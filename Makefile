@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners band-sweep clean
+.PHONY: trim-chips all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners band-sweep clean
 
 all: gmid cosim gds
 
@@ -55,6 +55,10 @@ typical: all
 CORNER ?= ff_hot
 startup-cal: all
 	signoff sim signoff/design.toml startup_cal --corner $(CORNER) --samples 2
+
+# Offsets after trim with LFSR chips, steady chips and the sfdr pattern, 8 samples, run by hand; not part of CI
+trim-chips: all
+	signoff sim signoff/design.toml trim_chips --corner $(CORNER) --out $(BUILD)/trim_chips/$(CORNER)
 
 # Each block's shortest bench at the crossed corners of signoff/design.toml, run by hand; not part of CI
 CROSSED := ff_hot_low ss_cold_bcs ff_hot_wcs

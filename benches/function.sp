@@ -23,9 +23,12 @@ bvdiff vdiff 0 v=v(probe)+v(scale)*v(pattern)
 bprobe_level probe_level 0 v=vprobe
 
 * CHIPS
-* Steady +1, but -1 from chip 1 of window 14, which gives the chip 1 edge that the dump margin is read against,
+* Low until 1 ns before window 0. At the operating point CAL is still low, so the quad's minus phase is on and its R
+* sets the summing nodes; in a run with chips high and the plus phase gated off as well, the operating point failed.
+* Then steady +1, but -1 from chip 1 of window 14, which gives the chip 1 edge that the dump margin is read against,
 * to the end of window 15.
-vchip_logic chip_logic 0 pwl(0 1 {t0+14*window+1n-25p} 1 {t0+14*window+1n+25p} 0 {t0+16*window-25p} 0
+vchip_logic chip_logic 0 pwl(0 0 {t0-1n-25p} 0 {t0-1n+25p} 1
++ {t0+14*window+1n-25p} 1 {t0+14*window+1n+25p} 0 {t0+16*window-25p} 0
 + {t0+16*window+25p} 1)
 
 .control

@@ -18,14 +18,21 @@ class MeasureError(ValueError):
     pass
 
 
-def values(text):
-    """Every 'name = number' line of an ngspice log; a name printed twice keeps its last value."""
+def values_and_failures(text):
+    """Every 'name = number' line of an ngspice log (a name printed twice keeps its last value), and the names of the
+    measures that ngspice reports as failed."""
     found = {}
     for line in text.split("\n"):
         match = VALUE.match(line)
         if match:
             found[match[1].lower()] = float(match[2])
     failed = re.findall(r"(?im)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", text) + re.findall(r"(?im)^(\w+)\s*=\s*failed", text)
+    return found, [name.lower() for name in failed]
+
+
+def values(text):
+    """values_and_failures, where any failed measure is an error."""
+    found, failed = values_and_failures(text)
     if failed:
         raise MeasureError(f"measures failed: {', '.join(failed)}")
     return found
@@ -177,44 +184,80 @@ def post_sfdr(folder):
     }
 
 
-def chip0_margins(found):
-    """Margins of the chip-0 sequence at one BANK edge, in ns, and the difference of the two banks' hold instants."""
-    return {
-        "clear_margin_ns": 1e9 * (found["clear_on"] - found["hold_b"]),
-        "join_margin_ns": 1e9 * (found["track_on"] - found["clear_off"]),
-        "release_margin_ns": 1e9 * (found["release"] - found["track_on"]),
-        "open_margin_ns": 1e9 * (found["dump_open"] - found["release"]),
-        "chip1_margin_ns": 1e9 * (found["chip_1"] - found["dump_open"]),
-        "hold_skew_ps": 1e12 * abs((found["hold_a"] - found["edge_13"]) - (found["hold_b"] - found["edge_14"])),
-    }
+# Margins of the chip-0 sequence at one BANK edge, in ns, and the difference of the two banks' hold instants.
+CHIP0_MARGINS = {
+    "clear_margin_ns": lambda found: 1e9 * (found["clear_on"] - found["hold_b"]),
+    "join_margin_ns": lambda found: 1e9 * (found["track_on"] - found["clear_off"]),
+    "release_margin_ns": lambda found: 1e9 * (found["release"] - found["track_on"]),
+    "open_margin_ns": lambda found: 1e9 * (found["dump_open"] - found["release"]),
+    "chip1_margin_ns": lambda found: 1e9 * (found["chip_1"] - found["dump_open"]),
+    "hold_skew_ps": lambda found: 1e12 * abs((found["hold_a"] - found["edge_13"]) - (found["hold_b"] - found["edge_14"])),
+}
+
+
+def held_swing(held):
+    """Peak-to-peak swing reached on both sides: twice the smaller of the +FS peak and the -FS peak.
+
+    The held windows are +FS +FS 0 -FS +FS 0. The lowest of the three +FS windows is the positive peak, and the -FS
+    window, negated, the negative one, so a channel that holds only one sign reaches no swing.
+    """
+    if len(held) != 6:
+        raise MeasureError(f"function expects six held windows, found {len(held)}")
+    return 2 * min(min(held[0], held[1], held[4]), -held[3])
 
 
 def post_function(folder):
-    """Swing, calibration time, one-window memory, dump residual, summing-node error and chip-0 margins."""
+    """Swing, calibration time, one-window memory, dump residual, summing-node error and chip-0 margins.
+
+    In a broken channel some measures fail (DONE never rises, the dump never opens). A figure that needs a failed
+    measure is left out, with its name on stderr, so a row on it has no value and fails, and unmeasured_figures
+    counts them; a figure whose measure is neither printed nor reported failed is an error.
+    """
     text = log(folder)
-    found = values(text)
-    held = series(found, "held")
-    if len(held) != 6:
-        raise MeasureError(f"function expects six held windows, found {len(held)}")
-    ramps = [found[f"ramp_{side}_{index}"] for index in range(4) for side in ("max", "min")]
-    probe = found["probe_level"]
-    if not probe > 0:
-        raise MeasureError(f"the gain probe level {probe} is not positive")
-    return {
-        "held_vppd": float(np.max(held) - np.min(held)),
-        "cal_periods": periods(found["t_release"], found["t_done"], WINDOW_S),
-        "held_gain": (found["probe_held_plus"] - found["probe_held_minus"]) / (2 * probe),
-        "memory_mv": 1e3 * abs(held[4] - held[1]),
-        "dump_residual_mv": 1e3 * abs(found["residual_after_fs"] - found["residual_after_zero"]),
-        "bank_at_open_mv": 1e3 * abs(found["bank_at_open"]),
-        "summing_ramp_mv": 1e3 * worst_magnitude(*ramps),
-        **chip0_margins(found),
-        "cpu_s": cpu_seconds(text),
+    found, failed = values_and_failures(text)
+
+    def held():
+        lost = [name for name in failed if re.fullmatch(r"held_\d+", name)]
+        if lost:
+            raise KeyError(lost[0])
+        return series(found, "held")
+
+    def gain():
+        probe = found["probe_level"]
+        if not probe > 0:
+            raise MeasureError(f"the gain probe level {probe} is not positive")
+        return (found["probe_held_plus"] - found["probe_held_minus"]) / (2 * probe)
+
+    def ramp():
+        return 1e3 * worst_magnitude(*[found[f"ramp_{side}_{index}"] for index in range(4) for side in ("max", "min")])
+
+    rules = {
+        "held_vppd": lambda: held_swing(held()),
+        "cal_periods": lambda: periods(found["t_release"], found["t_done"], WINDOW_S),
+        "held_gain": gain,
+        "memory_mv": lambda: 1e3 * abs(held()[4] - held()[1]),
+        "dump_residual_mv": lambda: 1e3 * abs(found["residual_after_fs"] - found["residual_after_zero"]),
+        "bank_at_open_mv": lambda: 1e3 * abs(found["bank_at_open"]),
+        "summing_ramp_mv": ramp,
+        **{name: (lambda rule=rule: rule(found)) for name, rule in CHIP0_MARGINS.items()},
+        "cpu_s": lambda: cpu_seconds(text),
     }
+    figures, missing = {}, []
+    for name, rule in rules.items():
+        try:
+            figures[name] = rule()
+        except KeyError as error:
+            if error.args[0] not in failed:
+                raise
+            missing.append(f"{name} (needs {error.args[0]})")
+    if missing:
+        print("not measured, as a measure failed: " + ", ".join(missing), file=sys.stderr)
+    figures["unmeasured_figures"] = len(missing)
+    return figures
 
 
 def trim_offsets(found):
-    """Offsets from held_0, a window in reset, and held_1 and held_2, two clean windows after calibration."""
+    """Offsets from held_0, a window in reset, and held_1 and held_2, the two clean windows after calibration."""
     held = series(found, "held")
     if len(held) != 3:
         raise MeasureError(f"expected the reset window and two clean windows, found {len(held)}")
@@ -227,13 +270,13 @@ def trim_offsets(found):
 def chip_terms(found):
     """Offsets after trim on each bank and with each chip stream, and the differences that the quad's charge makes.
 
-    held_1 (bank B) and held_2 (bank A) hold the two clean windows of LFSR chips, steady_b and steady_a two windows of
-    steady chips, and pattern_b and pattern_a two windows of the sfdr pattern.
+    held_1 (bank A) and held_2 (bank B) hold the two clean windows of LFSR chips, steady_a and steady_b two windows of
+    steady chips, and pattern_a and pattern_b two windows of the sfdr pattern.
     """
     held = series(found, "held")
     if len(held) != 3:
         raise MeasureError(f"expected the reset window and two clean windows, found {len(held)}")
-    lfsr = {"a": held[2], "b": held[1]}
+    lfsr = {"a": held[1], "b": held[2]}
     steady = {"a": found["steady_a"], "b": found["steady_b"]}
     pattern = {"a": found["pattern_a"], "b": found["pattern_b"]}
 
@@ -291,6 +334,7 @@ def final_code(bits, supply):
 
 
 def post_trim(folder):
+    """Calibration from the fastest release: offsets before and after trim, the code, and the search's timing."""
     text = log(folder)
     found = values(text)
     offsets = trim_offsets(found)
@@ -306,7 +350,6 @@ def post_trim(folder):
         raise MeasureError("the trim code never changed before a GATE edge")
     figures = {
         **offsets,
-        **chip_terms(found),
         "trim_code": final_code(bits, float(np.max(gate))),
         "trim_margin_ns": 1e9 * min(margins),
         "cpu_s": cpu_seconds(text),
@@ -318,6 +361,11 @@ def post_trim(folder):
         figures["search_threshold_mv"] = 1e3 * (lower + upper) / 2
         figures["search_bracket_mv"] = 1e3 * (upper - lower)
     return figures
+
+
+def post_trim_chips(folder):
+    """post_trim, and the offsets after trim with LFSR chips, steady chips and the sfdr pattern (trim_chips.sp)."""
+    return {**post_trim(folder), **chip_terms(values(log(folder)))}
 
 
 def trim_code(found):
@@ -489,7 +537,7 @@ def post_cpu(folder):
     return {"cpu_s": cpu_seconds(log(folder))}
 
 
-POSTS = {"cpu": post_cpu, "sfdr": post_sfdr, "function": post_function, "trim": post_trim, "power": post_power,
+POSTS = {"cpu": post_cpu, "sfdr": post_sfdr, "function": post_function, "trim": post_trim, "trim_chips": post_trim_chips, "power": post_power,
          "startup_cal": post_startup_cal, "comparator": post_comparator, "dac": post_dac}
 
 

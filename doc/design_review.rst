@@ -116,7 +116,7 @@ The first transistor cut was read as netlists and waveforms, and its CI run was 
      - The offset after trim read 9.26 mV at ff_hot.
      - serious
      - The terms were measured one by one (see the note on the offset terms). The comparator, the largest term in the channel sample, was resized; the carrier's memory is the next.
-     - ``trim`` prints the offset on each bank, with steady chips and with the sfdr pattern; ``comparator`` and ``dac`` print their own terms over 8 samples.
+     - ``trim_chips`` (``make trim-chips``, run by hand) prints the offset on each bank, with steady chips and with the sfdr pattern; ``comparator`` and ``dac`` print their own terms over 8 samples. The offset after trim still misses at ff_hot sample 3 (5.35 mV) and is in the pending list (note on the first trim window).
    * - C5
      - The noise and loop benches stood resistors in for the quad and bank switches and typed in 45 uV for the DAC.
      - moderate
@@ -135,8 +135,8 @@ The first transistor cut was read as netlists and waveforms, and its CI run was 
    * - D1
      - The quad's charge injection in operation was estimated at 1.6 to 3 mV, unseen by calibration.
      - serious
-     - Measured before any change: LFSR chips against steady chips differ by 0.02 to 0.33 mV, so no dummies were added.
-     - ``trim`` prints the offset with LFSR chips, steady chips and the sfdr pattern, and their differences.
+     - Measured before any change: LFSR chips against steady chips differ by 0.02 to 0.33 mV, so no dummies were added. Over 8 samples at ff_hot, with the revised OTA and chip-0 sequence and the trim bench of that time (steady and pattern windows in the same run, 2026-12-20), LFSR minus steady read -0.58 to 1.07 mV and pattern minus steady -0.35 to 1.51 mV.
+     - ``trim_chips`` (``make trim-chips``, run by hand, not in CI) prints the offset with LFSR chips, steady chips and the sfdr pattern, and their differences. It was split from ``trim`` to keep CI under an hour, and has not been run since the split.
    * - D2
      - A 200 ohm clear switch and a one-plate bootstrap could not clear the bank within chip 0.
      - serious
@@ -145,8 +145,8 @@ The first transistor cut was read as netlists and waveforms, and its CI run was 
    * - D3
      - Calibration ran at a fixed VCMI while the OTA ran at the input common mode.
      - serious
-     - *to come*: VCMI taken from the mean of INP and INN.
-     - The crossed-corner runs at 0.30 and 0.40 V are *to come*, and listed.
+     - VCMI is the mean of INP and INN through two 100 kohm halves and 2 pF, and the replica that biases the OTA's pair runs at VCMI.
+     - The runs of function and trim at 0.30 and 0.40 V are *to come*, and listed in the pending list.
    * - D4
      - The banks' hold edges were one stage apart, which puts an image at fs/2 - f.
      - serious

@@ -127,7 +127,7 @@ def function_log(folder, held=(0.5, 0.5004, 0.001, -0.499, 0.5001, 0.0012), time
 def test_post_function(tmp_path):
     function_log(tmp_path)
     figures = measure.post_function(tmp_path)
-    assert figures["held_vppd"] == pytest.approx(0.9994)
+    assert figures["held_vppd"] == pytest.approx(0.998)
     assert figures["cal_periods"] == pytest.approx((261.7 - 34.5) / 32)
     assert figures["held_gain"] == pytest.approx(3.9)
     assert figures["memory_mv"] == pytest.approx(0.3, abs=1e-6)
@@ -175,9 +175,50 @@ def test_post_function_needs_every_figure(tmp_path):
         measure.post_function(tmp_path / "absent")
 
 
+def test_held_swing_is_twice_the_smaller_peak_in_either_order():
+    assert measure.held_swing([0.45, 0.5, 0.0, -0.5, 0.5, 0.0]) == pytest.approx(0.9)
+    assert measure.held_swing([0.5, 0.5, 0.0, -0.45, 0.5, 0.0]) == pytest.approx(0.9)
+    assert measure.held_swing([0.5, 0.5, 0.0, -0.5, 0.4, 0.0]) == pytest.approx(0.8)
+    assert measure.held_swing([-0.004, -0.007, 0.03, -1.18, -0.04, -0.01]) == pytest.approx(-0.08)
+    with pytest.raises(measure.MeasureError):
+        measure.held_swing([0.5, 0.5, 0.0, -0.5, 0.5])
+
+
+def test_post_function_leaves_out_what_a_failed_measure_needs(tmp_path):
+    function_log(tmp_path, drop=("t_done", "dump_open"))
+    (tmp_path / "run.log").write_text((tmp_path / "run.log").read_text()
+                                      + " meas tran t_done when done_level=0 rise=1 failed!\n"
+                                      + " meas tran dump_open when dump_gate=0 fall=1 failed!\n")
+    figures = measure.post_function(tmp_path)
+    assert "cal_periods" not in figures
+    assert "open_margin_ns" not in figures and "chip1_margin_ns" not in figures
+    assert figures["unmeasured_figures"] == 3
+    assert figures["held_vppd"] == pytest.approx(0.998)
+    assert figures["clear_margin_ns"] == pytest.approx(0.18)
+
+
+def test_post_function_counts_no_miss_in_a_whole_log(tmp_path):
+    function_log(tmp_path)
+    assert measure.post_function(tmp_path)["unmeasured_figures"] == 0
+
+
+def test_post_function_without_a_held_window(tmp_path):
+    function_log(tmp_path, drop=("held_3",))
+    (tmp_path / "run.log").write_text((tmp_path / "run.log").read_text() + " meas tran held_3 find v(held_b) at=542n failed!\n")
+    figures = measure.post_function(tmp_path)
+    assert "held_vppd" not in figures and "memory_mv" not in figures
+    assert figures["unmeasured_figures"] == 2
+
+
+def test_post_function_missing_without_a_failure_is_an_error(tmp_path):
+    function_log(tmp_path, drop=("t_done",))
+    with pytest.raises(KeyError):
+        measure.post_function(tmp_path)
+
+
 SEARCH = [(0.0123, 1), (-0.0081, 0), (0.0042, 1), (-0.0019, 0), (0.0011, 1), (-0.0004, 0)]
-TRIM_LOG = ["held_0 = -0.0123", "held_1 = 0.0008", "held_2 = -0.0011", "steady_b = 0.0004", "steady_a = -0.0002",
-            "pattern_b = 0.0001", "pattern_a = -0.0015"]
+TRIM_LOG = ["held_0 = -0.0123", "held_1 = 0.0008", "held_2 = -0.0011"]
+CHIPS_LOG = TRIM_LOG + ["steady_b = 0.0004", "steady_a = -0.0002", "pattern_b = 0.0001", "pattern_a = -0.0015"]
 
 
 def trim_table(search=SEARCH, window=32e-9):
@@ -216,19 +257,21 @@ def test_post_trim(tmp_path):
 
 
 def test_post_trim_chip_terms(tmp_path):
-    write_log(tmp_path, TRIM_LOG)
+    write_log(tmp_path, CHIPS_LOG)
     write_trim_table(tmp_path)
-    figures = measure.post_trim(tmp_path)
-    assert figures["offset_a_mv"] == pytest.approx(-1.1)
-    assert figures["offset_b_mv"] == pytest.approx(0.8)
-    assert figures["bank_difference_mv"] == pytest.approx(-1.9)
+    figures = measure.post_trim_chips(tmp_path)
+    assert figures["offset_mv"] == pytest.approx(1.1)
+    assert figures["offset_a_mv"] == pytest.approx(0.8)
+    assert figures["offset_b_mv"] == pytest.approx(-1.1)
+    assert figures["bank_difference_mv"] == pytest.approx(1.9)
     assert figures["offset_steady_mv"] == pytest.approx(0.4)
     assert figures["offset_pattern_mv"] == pytest.approx(1.5)
     assert figures["lfsr_steady_mv"] == pytest.approx(-0.15 - 0.1)
     assert figures["pattern_steady_mv"] == pytest.approx(-0.7 - 0.1)
-    write_log(tmp_path, [line for line in TRIM_LOG if not line.startswith("pattern_a")])
+    assert "offset_steady_mv" not in measure.post_trim(tmp_path)
+    write_log(tmp_path, [line for line in CHIPS_LOG if not line.startswith("pattern_a")])
     with pytest.raises(KeyError):
-        measure.post_trim(tmp_path)
+        measure.post_trim_chips(tmp_path)
 
 
 def test_search_decisions_and_bounds_in_either_order(tmp_path):

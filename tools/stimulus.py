@@ -17,7 +17,7 @@ TONE_NUMBER = 251  # tones are coherent: TONE_NUMBER / 32 of the 31.25 MHz windo
 TONE_HZ = TONE_NUMBER / 32 * 31.25e6
 BAND_TONES = (5, 85, 165, 251, 331, 411, 509)  # 4.9 to 497.1 MHz, each with its own pattern
 LFSR_SEED_ALL_ONES = 0x7FF
-TRIM_LFSR_WINDOWS = 9  # reset, calibration and the two clean windows of the trim bench
+TRIM_LFSR_WINDOWS = 10  # two windows in reset, calibration and the two clean windows of the trim bench
 TRIM_OTHER_WINDOWS = 2  # each of steady chips and the sfdr pattern
 
 

@@ -1,0 +1,32 @@
+* DIGRA trim, the part that trim.sp and trim_chips.sp share: two windows in reset, calibration under a live carrier,
+* then zero input. The run starts from an operating point, which no chip sees: the minimum reset is 1 us with the
+* clocks running. Window 0, the first after the operating point, holds an offset of its own (note on the first trim
+* window), so it stays in reset and is not read. RST_N is released just before the DUMP edge of window 1, the fastest
+* case, so window 1 is the reset window that is read (held_0, the offset before trim) and DONE comes in window 7.
+* Windows 8 and 9 keep the LFSR chips at zero input (held_1 on bank A, held_2 on bank B).
+
+.param t_release={t0+window-0.5n} t_carrier_on=12n t_ramp=0
+.include channel.inc
+
+* SOLVER
+* The trapezoidal rule cuts the CPU time of this run by a quarter. Against the default it moved the three held
+* offsets of a tt run by 0.03 mV or less.
+.option method=trap
+
+.include ../cosim/trim_logic.spice
+.include stimuli/trim_chips.inc
+.include stimuli/carrier.inc
+.include carrier.inc
+
+* CARRIER OFF FROM WINDOW 8
+vcarrier_gate carrier_gate 0 pwl(0 1 {t0+8*window-1n} 1 {t0+8*window} 0)
+bvdiff vdiff 0 v=v(vcarrier)*v(carrier_gate)
+
+* COMPARATOR INPUT
+bcomparator_in comparator_in 0 v=v(xdut.xcomparator.inp)-v(xdut.xcomparator.inn)
+
+* FIGURES
+.meas tran t_done when v(done)='vdd/2' rise=1
+.meas tran held_0 find v(held_b) at=94n
+.meas tran held_1 find v(held_a) at=318n
+.meas tran held_2 find v(held_b) at=350n
