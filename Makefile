@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: trim-chips all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners band-sweep clean
+.PHONY: trim-chips input-cm all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners band-sweep clean
 
 all: gmid cosim gds
 
@@ -59,6 +59,12 @@ startup-cal: all
 # Offsets after trim with LFSR chips, steady chips and the sfdr pattern, 8 samples, run by hand; not part of CI
 trim-chips: all
 	signoff sim signoff/design.toml trim_chips --corner $(CORNER) --out $(BUILD)/trim_chips/$(CORNER)
+
+# function and trim (SAMPLES mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot, run by
+# hand; not part of CI
+SAMPLES ?= 8
+input-cm: all
+	for corner in ss_cold ff_hot; do signoff sim signoff/design.toml function_cm trim_cm --corner $$corner --at input_cm=0.30,0.40 --samples $(SAMPLES) --out $(BUILD)/input_cm/$$corner; done
 
 # Each block's shortest bench at the crossed corners of signoff/design.toml, run by hand; not part of CI
 CROSSED := ff_hot_low ss_cold_bcs ff_hot_wcs

@@ -10,8 +10,9 @@
 
 * SOLVER
 * The trapezoidal rule cuts the CPU time of this run by a quarter. Against the default it moved the three held
-* offsets of a tt run by 0.03 mV or less.
-.option method=trap
+* offsets of a tt run by 0.03 mV or less. reltol 2e-3 cuts another fifth, and moved the three held offsets of ff_hot
+* sample 3, the worst, by 0.09 mV or less (note on the solver settings).
+.option method=trap reltol=2e-3
 
 .include ../cosim/trim_logic.spice
 .include stimuli/trim_chips.inc

@@ -13,3 +13,7 @@ Against the reltol 1e-4 record, the held samples of the other two differ almost 
 The sfdr bench therefore adds trtol 20. The other channel decks keep the default, because their figures are differences of a few held samples rather than a spectrum.
 
 The trim bench, 447 ns with mismatch sample 1 at tt, was run the same way (schematic core, ngspice on copies of one deck, 2026-12-20). trtol 20 and a maximum step of 500 ps changed neither its time nor its figures, so its step is not set by the truncation error; 28 % of its time points were rejected. reltol 2e-3 took 536 s and the trapezoidal rule 469 s, against 610 s, and neither moved the three held offsets (-6.654, 0.788 and 1.230 mV) by more than 0.03 mV. The trim bench therefore uses the trapezoidal rule, because it runs 24 times in a sign-off.
+
+The trapezoidal rule was then tried on the sfdr bench too (`signoff sim signoff/digra.toml sfdr --corner tt` on a copy of the project with `method=trap` beside trtol 20, core extracted, 2026-12-20, run beside 8 trim runs). It read 52.6 dB, the bank image (bin 11) at -52.6 dBc with the second harmonic at -73.0 dBc and the third at -60.2 dBc, in 967 CPU s, against 65.3 dB from the default rule in the CI run of 2026-12-20 (commit 4a49903). The image is the difference of the two banks' samples; why the trapezoidal rule moves it is not isolated, and the sfdr bench keeps the default rule. The trim bench's offsets, which the same rule moved by 0.03 mV or less, are single held values at zero input, not a spectrum. A maximum step of 200 ps instead of 100 ps cut the trim bench's time by 4 % (335 s against 350 s, tt sample 1), which was not taken.
+
+To bring CI under the hour, the trim bench (351 ns since the note on the first trim window) was run once more with reltol 2e-3 beside the trapezoidal rule (ngspice on two copies of the deck of ff_hot sample 3 from the CI run of 2026-12-20 on commit f6c7687, run side by side). It took 453 CPU s against 570 s, and moved the offsets before trim and on the two clean windows from 0.885, 4.396 and 5.348 mV to 0.964, 4.484 and 5.370 mV, 0.09 mV or less. The trim bench therefore runs at reltol 2e-3. The power bench now holds the trim logic at its levels after calibration, as the sfdr bench does, and averages windows 3 to 6, which halves its time (394 against 771 CPU s at tt) and read 3.90 mW against 3.99 mW after a calibration.
