@@ -60,11 +60,13 @@ startup-cal: all
 trim-chips: all
 	signoff sim signoff/design.toml trim_chips --corner $(CORNER) --out $(BUILD)/trim_chips/$(CORNER)
 
-# function and trim (SAMPLES mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot, run by
+# function (nominal) and trim (SAMPLES mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot, run by
 # hand; not part of CI
 SAMPLES ?= 8
 input-cm: all
-	for corner in ss_cold ff_hot; do signoff sim signoff/design.toml function_cm trim_cm --corner $$corner --at input_cm=0.30,0.40 --samples $(SAMPLES) --out $(BUILD)/input_cm/$$corner; done
+	for corner in ss_cold ff_hot; do \
+	  signoff sim signoff/design.toml function_cm --corner $$corner --at input_cm=0.30,0.40 --samples 0 --out $(BUILD)/input_cm/$$corner-function && \
+	  signoff sim signoff/design.toml trim_cm --corner $$corner --at input_cm=0.30,0.40 --samples $(SAMPLES) --out $(BUILD)/input_cm/$$corner-trim; done
 
 # Each block's shortest bench at the crossed corners of signoff/design.toml, run by hand; not part of CI
 CROSSED := ff_hot_low ss_cold_bcs ff_hot_wcs

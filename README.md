@@ -14,28 +14,83 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and were made by `.ci/run` on a clean clone on 2026-12-20, started at 04:02, which ran `signoff run signoff/digra.toml` and took 41.5 minutes in all on 8 cores (the spec check 41 minutes). The dynamic range is an estimate from .noise, as ngspice has no periodic noise analysis. The model and logic rows have no bench yet.
+The figures below were made by `.ci/run` on a clean clone of commit 8313f34 on 2026-12-20, started at 17:47, which ran `signoff run` on `signoff/digra.toml` (the channel) and `signoff/core.toml` (the drawn core) side by side and took 47.5 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at; the spec check took 42 minutes and the planted fault's function run 4.7 more. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The channel model and the trim logic's own benches are not built yet.
 
-| Row | Limit | Worst | Where | Status |
+### The specification's rows
+
+| Row | Limit | Worst | Where | Least to greatest | Status |
+|---|---|---|---|---|---|
+| SFDR of the held output, -1 dBFS near 245 MHz, core extracted | at least 48 dB | 56.6 dB | ss_cold | 56.6 to 65.3 dB | met |
+| SFDR at typical, and its stretch row | at least 48 dB, 56 dB | 65.3 dB | tt | | met |
+| SFDR in the core's own sign-off (same deck) | at least 48 dB | 51.8 dB | ss_cold | 51.8 to 71.4 dB | met, core signed off |
+| Held swing after calibration, typical | at least 0.8 V | 0.995 V | tt | | met |
+| Held swing after calibration, every corner | at least 0.8 V | 0.992 V | ff_hot | 0.992 to 0.997 V | met |
+| Calibration time | at most 8 periods | 7.28 | ss_cold | 7.17 to 7.28 | met |
+| Offset after trim, 8 mismatch samples a corner | at most 5 mV | 5.37 mV | ff_hot sample 3 | 0.20 to 3.27 mV at tt, 0.52 to 2.50 at ss_cold, 0.10 to 5.37 at ff_hot | missed, pending |
+| Offset before trim, reported | | | | 0.96 to 19.36 mV | reported |
+| Dynamic range at 85 C, estimate from .noise | at least 58 dB | 58.03 dB | ff_hot | 58.03 to 59.31 dB | met |
+| OTA loop phase margin | at least 55 deg | 83.8 deg | tt | 83.8 to 84.8 deg | met |
+| CMFB loop phase margin | at least 55 deg | 96.3 deg | ff_hot | 96.3 to 114.1 deg | met |
+| Output common mode 1 us after the supply ramp | at most 20 mV | 17.1 mV | ss_cold | 7.0 to 17.1 mV | met |
+| Power in operation | at most 8 mW | 3.90 mW | tt | | met |
+| Model SNDR, model SFDR, logic bench, reset test, routing, setup and hold | | | | | not built, pending |
+
+The core's layout passes DRC, LVS and extraction in its sign-off (SIGNOFF PASS core, area 7204.9 um2), and its planted layout fault is caught by LVS. The channel's planted circuit fault (the chopper's plus phase gated by CALD) is caught by the function row.
+
+The sfdr deck reads 56.6 dB at ss_cold in the channel's sign-off and 51.8 dB in the core's, and 65.3 against 71.4 dB at tt, although both simulate the same extracted core. The two netlists differ in the order of their cells and in the bench's clock inverters, which the core's configuration takes from the kit's extracted standard cell. Which of these moves the third harmonic by 5 to 6 dB is not yet isolated, so the SFDR is known to about 6 dB; both runs meet the 48 dB limit.
+
+### The plan's block rows
+
+These are the project's own rows in `signoff/digra.toml`, from the plan's budgets, 8 mismatch samples at each corner.
+
+| Row | Target | Worst | Where | Status |
 |---|---|---|---|---|
-| SFDR of the held output, -1 dBFS at 245.117 MHz | at least 48 dB | 49.4 dB (57.9 at tt, 54.7 at ff_hot) | ss_cold | met |
-| SFDR at typical | at least 48 dB | 57.9 dB | tt | met |
-| SFDR at typical, stretch | at least 56 dB | 57.9 dB | tt | met (stretch) |
-| Held swing after calibration, typical | at least 0.8 V | 0.860 V | tt | met |
-| Held swing after calibration, every corner | at least 0.8 V | 0.736 V (1.016 at ff_hot) | ss_cold | missed, pending |
-| Calibration time | at most 8 periods | 7.29 | ss_cold | met |
-| Offset after trim, 8 mismatch samples a corner | at most 5 mV | 9.26 mV (3.34 at tt, 2.59 at ss_cold) | ff_hot | missed, pending |
-| Offset before trim, reported | | 0.12 to 14.3 mV | | reported |
-| Dynamic range at 85 C, estimate from .noise | at least 58 dB | 58.5 dB | ff_hot | met |
-| OTA loop phase margin | at least 55 deg | 87.5 deg | ss_cold | met |
-| CMFB loop phase margin | at least 55 deg | 112.2 deg | ff_hot | met |
-| Output common mode 1 us after the supply ramp | at most 20 mV | 14.1 mV | ff_hot | met |
-| Power in operation | at most 8 mW | 2.43 mW | tt | met |
-| Model SNDR, logic bench, reset test, routing, setup and hold | | | | not built, pending |
+| Comparator offset, sigma | at most 0.55 mV | 1.72 mV | ff_hot (0.96 at tt, 0.50 at ss_cold) | missed, pending |
+| Comparator decision, 10 uV after 0.4 V | at most 3 ns | 3.40 ns | ss_cold sample 4 | missed, pending |
+| Comparator wrong decisions after 0.4 V | none | none | every sample | met |
+| DEC ahead of READY | at least 0.8 ns | 0.857 ns | ff_hot sample 2 | met |
+| DAC worst DNL | at most 0.25 LSB | 0.240 LSB | ss_cold sample 7 | met |
+| DAC settling to a quarter LSB | at most 0.5 ns | 1.50 ns | ss_cold sample 4 | missed, pending |
+| Function figures left out by a failed measure | none | none | every corner | met |
 
-The SFDR bench measures windows 14 to 45, the steady state. The first two windows after calibration still carry the window in which calibration ended (6.5 mV in the first at ss_cold), and a record that starts there reads 46.6 dB at ss_cold. This is listed under memory in `signoff/pending`, and the offset after trim at ff_hot contains the same term. The trim carrier, at -1 dBFS through calibration, adds 3.5 mV of it to the worst sample, which reads 5.71 mV without a carrier.
+### Figures beyond the rows
 
-Figures the benches print beyond the rows, from the same run: the trim code settles 5.53 ns or more before GATE rises at every corner (5 ns required), and DEC leads READY by 0.82 ns or more (0.8 ns required). The sfdr bench is one channel run of 1.503 us and costs 2359 CPU seconds (39 minutes) at ss_cold, against the plan's 6 minutes for 1.35 us. A whole sign-off run therefore needs about 42 minutes on 8 cores, and its 264 CPU minutes would need over two hours on 2. A calibration from a 1 us supply ramp with the 1 us minimum reset (`make startup-cal`, run by hand on 2026-12-20, mismatch sample 1 at ff_hot and at ss_cold, the second samples stopped for time) stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold, one step from a settled start's 31, with offsets after trim of 2.32 and 1.18 mV. Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
+From the function bench of the same run (one run a corner):
+
+| Figure | tt | ss_cold | ff_hot | Plan's target |
+|---|---|---|---|---|
+| Held gain | 3.52 | 2.96 | 4.23 | |
+| One-window memory | 0.92 mV | 3.57 mV | 0.86 mV | 0.4 mV, pending |
+| Summing nodes apart through a full-scale ramp | 17.1 mV | 12.9 mV | 17.0 mV | 6 mV, pending |
+| Held output before trim at the dump's opening | 11.6 mV | 7.0 mV | 13.4 mV | removed by the trim |
+| Dump residual after full scale against zero | 0.06 mV | 1.04 mV | 0.03 mV | |
+| Clear, join, release, open and chip 1 margins | 0.130, 0.061, 0.581, 0.154, 0.137 ns | 0.227, 0.114, 0.306, 0.235, 0.251 ns | 0.083, 0.037, 0.726, 0.106, 0.081 ns | positive |
+| Hold skew of the two banks | 5.7 ps | 6.0 ps | 3.8 ps | |
+
+The trim bench prints the trim code's settling ahead of GATE, 5.20 ns or more (5 ns required), and DEC ahead of READY, 0.835 ns or more (0.8 ns required).
+
+CPU time of each transient bench at ss_cold in that run, with 8 to 11 runs sharing the 8 cores (the same deck alone takes about two thirds of it):
+
+| Bench | Runs in CI | CPU s a run at ss_cold |
+|---|---|---|
+| sfdr, channel and core sign-offs | 3 + 3 | 1720 (channel), 1734 (core) |
+| trim | 24 | 375 to 522 |
+| function | 3, and 1 under the planted fault | 608 |
+| power | 1, at tt | 3.90CPU at tt |
+| startup | 3 | 17:47CPU |
+| comparator | 24 | 51 to 66 |
+| dac | 24 | 18 to 26 |
+
+The solver settings were compared on the sfdr deck at tt (note on the solver settings, schematic core, ngspice on copies of one deck): reltol 1e-4 gave 67.4 dB in 3067 CPU s, reltol 1e-3 70.7 dB in 1245 s, and reltol 1e-3 with trtol 20, which the sfdr bench uses, 69.1 dB in 819 s. The trapezoidal rule read 52.6 dB on the same deck (image at -52.6 dBc) and is not used there. The trim bench uses the trapezoidal rule and reltol 2e-3, which moved its offsets by 0.09 mV or less.
+
+### Runs by hand
+
+- Crossed corners (`make crossed-corners`, 2026-12-20, on the present cells and extracted core, no cell having changed since, with the function bench of that time): every row of the specification that those benches carry was met at ff_hot_low (ff, 1.08 V, 85 C), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives): held swing 0.9998 to 1.0021 V (then read as the greatest minus the least held window), calibration 7.18 to 7.25 periods, OTA phase margin 83.4 to 87.2 deg, CMFB phase margin 96.6 to 115.9 deg, start-up 6.7 to 17.4 mV. The plan's block rows missed there as at the locked corners: comparator offset sigma 1.29 mV (ff_hot_low) and 1.72 mV (ff_hot_wcs), comparator decision 3.39 ns (ss_cold_bcs), DAC settling 0.67 to 1.49 ns. The thinnest chip-0 margins were at ff_hot_wcs, 35 ps for the join and 82 ps for chip 1.
+- Input common mode, with VCMI following the input (`signoff sim signoff/design.toml function_cm` and `trim_cm` with `--at input_cm=0.30,0.40`, function nominal and trim on mismatch samples 1 and 2, 2026-12-20; at ss_cold with the trim bench still at reltol 1e-3, just before commit 8313f34 moved it to 2e-3, and at ff_hot on 8313f34). Every row was met. Held swing 0.997 V at ss_cold for both levels and 0.992 and 0.993 V at ff_hot for 0.30 and 0.40 V, calibration 7.17 to 7.28 periods. Offset after trim, samples 1 and 2: 0.20 and 0.89 mV at ss_cold and 0.30 V, 0.73 and 1.30 mV at ss_cold and 0.40 V (the level that corner already runs at), 1.98 and 0.16 mV at ff_hot and 0.30 V, 1.40 and 0.75 mV at ff_hot and 0.40 V, against 1.70 and 0.44 mV at ff_hot's own 0.35 V in CI.
+- Band sweep (`signoff sim signoff/design.toml sfdr_band --at tone_index=1,2,4,6,7`, at tt and at ss_cold, commit 8313f34, 2026-12-20): SFDR 74.4 and 57.3 dB at 4.9 MHz, 64.4 and 65.7 dB at 83.0 MHz, 65.4 and 56.0 dB at 245.1 MHz (tt and ss_cold), all met. At 401.4 and 497.1 MHz the SFDR was not measured, at either corner: the in-run fit read the held carrier 27 to 340 times below its target, the scaled carrier stood 4.6 to 11.4 dB below -1 dBFS (the post fails such a record) and one run stopped on a time step too small; the cause is not yet isolated (note on the band sweep above 400 MHz), and 161.1 and 323.2 MHz were not run. This is listed in `signoff/pending`.
+- Not run on this design: the start-up calibration of the second mismatch samples and a release right after the supply ramp (`make startup-cal`, listed in `signoff/pending`), and the chip-stream windows after trim (`make trim-chips`, split from the trim bench in this revision; the design review's D1 row gives their figures from the trim bench before the split). The start-up calibration of the first cut, sample 1 at ff_hot and ss_cold, stored codes 33 and 32 with offsets after trim of 2.32 and 1.18 mV (design review).
+
+Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -50,6 +105,7 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | `make crossed-corners` | runs by hand each block's shortest bench and the function bench at the crossed corners of `signoff/design.toml` |
 | `make band-sweep` | runs by hand the sfdr test at seven tones from 4.9 to 497.1 MHz at tt and ss_cold (about 20 CPU minutes a tone) |
 | `make trim-chips CORNER=ff_hot` | runs by hand the trim bench continued with two windows of steady chips and two of the sfdr pattern (8 mismatch samples) |
+| `make input-cm SAMPLES=2` | runs by hand the function bench and the trim bench (mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot |
 | `make startup-cal CORNER=ff_hot` | runs by hand a calibration from a supply ramp with the 1 us minimum reset (two mismatch samples, about 30 CPU minutes each) |
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `make signoff`.
