@@ -54,7 +54,8 @@ typical: all
 # Calibration from power-up, run by hand (about 40 CPU minutes a sample); not part of CI
 CORNER ?= ff_hot
 startup-cal: all
-	signoff sim signoff/design.toml startup_cal --corner $(CORNER) --samples 2
+	signoff sim signoff/design.toml startup_cal --corner $(CORNER) --samples 2 --out $(BUILD)/startup/$(CORNER)
+	signoff sim signoff/design.toml startup_cal_early --corner $(CORNER) --samples 2 --out $(BUILD)/startup/$(CORNER)-early
 
 # Offsets after trim with LFSR chips, steady chips and the sfdr pattern, 8 samples, run by hand; not part of CI
 trim-chips: all
