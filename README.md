@@ -76,8 +76,8 @@ CPU time of each transient bench at ss_cold in that run, with 8 to 11 runs shari
 | sfdr, channel and core sign-offs | 3 + 3 | 1720 (channel), 1734 (core) |
 | trim | 24 | 375 to 522 |
 | function | 3, and 1 under the planted fault | 608 |
-| power | 1, at tt | 3.90CPU at tt |
-| startup | 3 | 17:47CPU |
+| power | 1, at tt | 229 at tt |
+| startup | 3 | 142 |
 | comparator | 24 | 51 to 66 |
 | dac | 24 | 18 to 26 |
 
