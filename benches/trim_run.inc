@@ -3,7 +3,8 @@
 * clocks running. Window 0, the first after the operating point, holds an offset of its own (note on the first trim
 * window), so it stays in reset and is not read. RST_N is released just before the DUMP edge of window 1, the fastest
 * case, so window 1 is the reset window that is read (held_0, the offset before trim) and DONE comes in window 7.
-* Windows 8 and 9 keep the LFSR chips at zero input (held_1 on bank A, held_2 on bank B).
+* Windows 8 and 9 keep the LFSR chips at zero input (held_1 on bank A, held_2 on bank B). The deck that includes
+* this file sets t_stop.
 
 .param t_release={t0+window-0.5n} t_carrier_on=12n t_ramp=0
 .include channel.inc
@@ -31,3 +32,11 @@ bcomparator_in comparator_in 0 v=v(xdut.xcomparator.inp)-v(xdut.xcomparator.inn)
 .meas tran held_0 find v(held_b) at=94n
 .meas tran held_1 find v(held_a) at=318n
 .meas tran held_2 find v(held_b) at=350n
+
+.control
+set num_threads=1
+save v(comparator_in) v(xdut.stb) v(held_a) v(held_b) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
+tran 100p $&t_stop
+wrdata trim_logic.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready) v(xdut.stb) v(comparator_in) v(done)
+rusage all
+.endc
