@@ -89,7 +89,8 @@ The solver settings were compared on the sfdr deck at tt (note on the solver set
 - Input common mode, with VCMI following the input (`signoff sim signoff/design.toml function_cm` and `trim_cm` with `--at input_cm=0.30,0.40`, function nominal and trim on mismatch samples 1 and 2, 2026-12-20; at ss_cold with the trim bench still at reltol 1e-3, just before commit 8313f34 moved it to 2e-3, and at ff_hot on 8313f34). Every row was met. Held swing 0.997 V at ss_cold for both levels and 0.992 and 0.993 V at ff_hot for 0.30 and 0.40 V, calibration 7.17 to 7.28 periods. Offset after trim, samples 1 and 2: 0.20 and 0.89 mV at ss_cold and 0.30 V, 0.73 and 1.30 mV at ss_cold and 0.40 V (the level that corner already runs at), 1.98 and 0.16 mV at ff_hot and 0.30 V, 1.40 and 0.75 mV at ff_hot and 0.40 V, against 1.70 and 0.44 mV at ff_hot's own 0.35 V in CI.
 - Band sweep (`signoff sim signoff/design.toml sfdr_band --at tone_index=1,2,4,6,7`, at tt and at ss_cold, commit 8313f34, 2026-12-20): SFDR 74.4 and 57.3 dB at 4.9 MHz, 64.4 and 65.7 dB at 83.0 MHz, 65.4 and 56.0 dB at 245.1 MHz (tt and ss_cold), all met. At 401.4 and 497.1 MHz the SFDR was not measured, at either corner: the in-run fit read the held carrier 27 to 340 times below its target, the scaled carrier stood 4.6 to 11.4 dB below -1 dBFS (the post fails such a record) and one run stopped on a time step too small; the cause is not yet isolated (note on the band sweep above 400 MHz), and 161.1 and 323.2 MHz were not run. This is listed in `signoff/pending`.
 - Start-up calibration with RST_N released right after the 1 us supply ramp (`signoff sim signoff/design.toml startup_cal_early --corner ff_hot --samples 2`, commit bb8e1ae, 2026-12-20): calibration 7.17 periods, codes 40 and 35, offsets after trim 3.17 and 1.99 mV on mismatch samples 1 and 2 (met), against codes 38 and 35 and 1.70 and 0.44 mV from a settled start in CI.
-- Not run to the end on this design: the start-up calibration with the 1 us minimum reset on mismatch samples 1 and 2 (`make startup-cal`, started at the end of that day and not recorded, listed in `signoff/pending`), and the chip-stream windows after trim (`make trim-chips`, split from the trim bench in this revision; the design review's D1 row gives their figures from the trim bench before the split). The start-up calibration of the first cut, sample 1 at ff_hot and ss_cold, stored codes 33 and 32 with offsets after trim of 2.32 and 1.18 mV (design review).
+- Start-up calibration with the 1 us minimum reset (`signoff sim signoff/design.toml startup_cal --corner ff_hot --samples 2`, commit bb8e1ae, 2026-12-20, schematic with the extracted core): calibration 7.17 periods, codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed on mismatch samples 1 and 2 (met, at most 5 mV), about 3470 CPU s a run. Not rerun at ss_cold since the revision (listed in `signoff/pending`).
+- Not run on this design: the chip-stream windows after trim (`make trim-chips`, split from the trim bench in this revision; the design review's D1 row gives their figures from the trim bench before the split). The start-up calibration of the first cut, sample 1 at ff_hot and ss_cold, stored codes 33 and 32 with offsets after trim of 2.32 and 1.18 mV (design review).
 
 Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
 
