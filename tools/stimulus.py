@@ -128,14 +128,17 @@ def write_band(out):
             text = f"tone_index == {index} ? {value} : {text}"
         return "{" + text + "}"
 
-    chips = "0"
-    for index in reversed(range(1, len(BAND_TONES) + 1)):
-        chips = f"tone_index == {index} ? v(band{index}) : {chips}"
+    # Each band source is weighted by a 0/1 parameter. A chain of ternaries in the B source itself gave a zero chip
+    # stream for tone_index 3, 6 and 7 in ngspice (note on the band sweep above 400 MHz).
+    indices = range(1, len(BAND_TONES) + 1)
+    weights = "".join(f".param band_on{index}={{tone_index == {index} ? 1 : 0}}\n" for index in indices)
+    chips = " + ".join(f"band_on{index}*v(band{index})" for index in indices)
     (out / "band.inc").write_text(
         header(f"Band sweep: {len(BAND_TONES)} coherent tones, each with its own pattern, chosen by tone_index")
         + "".join(sources)
         + "".join(f".param {name}={chain(pairs)}\n" for name, pairs in selects.items())
         + f".param carrier_peak={FULL_SCALE_PEAK * 10 ** (CARRIER_DBFS / 20):.6f}\n"
+        + weights
         + f"bchip_logic chip_logic 0 v={chips}\n")
 
 

@@ -101,7 +101,7 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | Command | What it does |
 |---|---|
 | `make typical` | builds the gm/ID tables, the trim logic and the core's GDS, then runs the whole channel at typical (the `function` bench) |
-| `make test` | builds, then runs the Python tests of the measurement scripts and of the trim search model |
+| `make test` | builds, then runs the Python tests of the measurement scripts, of the stimulus generator (its band patterns in ngspice) and of the trim search model |
 | `make signoff` | runs `signoff run` on `signoff/digra.toml` (the channel, every bench at every corner of its rows) and `signoff/core.toml` (the drawn core) side by side, and prints both |
 | `make gds`, `make layout-png` | draws the core into `build/gds/core.gds` and renders `doc/core-layout.png` from it |
 | `make crossed-corners` | runs by hand each block's shortest bench and the function bench at the crossed corners of `signoff/design.toml` |

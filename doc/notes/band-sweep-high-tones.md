@@ -18,8 +18,8 @@ At 401.4 and 497.1 MHz the fit on windows 2 to 5 read the held carrier 27 to 340
 
 ## Cause
 
-Not yet isolated. A time shift of the whole chip stream against the tone only turns the response's phase, so a 27- to 340-fold loss is not the chopper's delay alone. Still to be told apart by a run each: the channel's own response at these tones (a fit on later windows, or a held record at the nominal drive), the pattern the bench selects for tone_index 6 and 7 against the one whose response the stimulus generator computed, and the fit itself at these aliases (bins 5 and 3 of the 32-sample record).
+The chip stream. In `benches/stimuli/band.inc` the chip source chose its pattern with a chain of ternaries in the B source (`tone_index == 1 ? v(band1) : tone_index == 2 ? v(band2) : ...`). A 40 ns ngspice run of band.inc alone, with each tone_index from 1 to 7 (2026-12-20), showed that this chain gave a chip stream that stayed at 0 for tone_index 3, 6 and 7, while each pattern source itself was right and the parameters chosen by the same chain in `.param` lines (tone, tone number and pattern response) were right. With the chips held, the quad does not chop and the window integrates the tone itself, which over 31 chips leaves a small fraction of the chopped response; that is consistent with the 27- to 340-fold shortfall the fit read at 401.4 and 497.1 MHz, and the reruns below are to confirm it. Why ngspice evaluates that chain so in a B source was not looked into. Tones 1, 2 and 4 got their own patterns, so their figures above stand.
 
 ## Fix
 
-None yet. The band sweep stays in the pending list with these figures.
+tools/stimulus.py now weights each pattern source by a 0/1 parameter (`band_on3={tone_index == 3 ? 1 : 0}`) and sums them in the B source. tests/test_stimulus.py runs band.inc in ngspice for each tone_index and fails unless the chip stream equals that tone's pattern; on the old band.inc it fails for 3, 6 and 7. The tones 161.1, 323.2, 401.4 and 497.1 MHz are to be rerun at tt and ss_cold.
