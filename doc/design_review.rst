@@ -81,7 +81,7 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - Calibration can run before the common-mode loop has settled after power-up, and stores a wrong code.
      - serious
      - RST_N must stay low, with all clocks running, until at least 1 us after the supply is in range.
-     - ``startup_cal`` (``make startup-cal``, run by hand, not in CI) ramps the supply over 1 us with the clocks running and releases RST_N 1 us after the ramp. With mismatch sample 1 the search stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold against a settled start's 31 (offsets after trim 2.32 and 1.18 mV). On the revised design, ``startup_cal_early`` releases RST_N right after the ramp: codes 40 and 35, offsets after trim 3.17 and 1.99 mV at ff_hot, samples 1 and 2 (README). With the 1 us minimum reset on the revised design (``make startup-cal``, ff_hot, samples 1 and 2): codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed (README); ss_cold is not rerun since the revision. The datasheet that states the reset time is *to come*.
+     - ``startup_cal`` (``make startup-cal``, run by hand, not in CI) ramps the supply over 1 us with the clocks running and releases RST_N 1 us after the ramp. In the first cut, with mismatch sample 1, the search stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold against a settled start's 31 (offsets after trim 2.32 and 1.18 mV). On the revised design, ``startup_cal_early`` releases RST_N right after the ramp: codes 40 and 35, offsets after trim 3.17 and 1.99 mV at ff_hot, samples 1 and 2 (README). With the 1 us minimum reset on the revised design (``make startup-cal``, ff_hot, samples 1 and 2): codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed, and at ss_cold codes 39 and 37, offsets 0.88 and 1.80 mV from 10.70 and 8.86 mV (README). The datasheet that states the reset time is *to come*.
 
 Review of the first cut
 -----------------------
@@ -136,7 +136,7 @@ The first transistor cut was read as netlists and waveforms, and its CI run was 
      - The quad's charge injection in operation was estimated at 1.6 to 3 mV, unseen by calibration.
      - serious
      - Measured before any change: LFSR chips against steady chips differ by 0.02 to 0.33 mV, so no dummies were added. Over 8 samples at ff_hot, with the revised OTA and chip-0 sequence and the trim bench of that time (steady and pattern windows in the same run, 2026-12-20), LFSR minus steady read -0.58 to 1.07 mV and pattern minus steady -0.35 to 1.51 mV.
-     - ``trim_chips`` (``make trim-chips``, run by hand, not in CI) prints the offset with LFSR chips, steady chips and the sfdr pattern, and their differences. It was split from ``trim`` to keep CI under an hour, and has not been run since the split.
+     - ``trim_chips`` (``make trim-chips``, run by hand, not in CI) prints the offset with LFSR chips, steady chips and the sfdr pattern, and their differences. It was split from ``trim`` to keep CI under an hour. Since the split (8 samples at tt, ss_cold and ff_hot, commit b97b031, README): LFSR minus steady -0.78 to 1.05 mV and pattern minus steady -0.43 to 1.38 mV; offset with steady chips at most 4.12 mV, met; offset with the sfdr pattern at most 5.28 mV, at ff_hot sample 3, the sample that also misses with LFSR chips, listed.
    * - D2
      - A 200 ohm clear switch and a one-plate bootstrap could not clear the bank within chip 0.
      - serious

@@ -37,7 +37,7 @@ The figures below were made by `.ci/run` on a clean clone of commit 8313f34 on 2
 
 The core's layout passes DRC, LVS and extraction in its sign-off (SIGNOFF PASS core, area 7204.9 um2), and its planted layout fault is caught by LVS. The channel's planted circuit fault (the chopper's plus phase gated by CALD) is caught by the function row.
 
-The sfdr deck reads 56.6 dB at ss_cold in the channel's sign-off and 51.8 dB in the core's, and 65.3 against 71.4 dB at tt, although both simulate the same extracted core. The two netlists differ in the order of their cells and in the bench's clock inverters, which the core's configuration takes from the kit's extracted standard cell. Which of these moves the third harmonic by 5 to 6 dB is not yet isolated, so the SFDR is known to about 6 dB; both runs meet the 48 dB limit.
+The sfdr deck reads 56.6 dB at ss_cold in the channel's sign-off and 51.8 dB in the core's, and 65.3 against 71.4 dB at tt, although both simulate the same extracted core. The cause is the kit inverter through which the bench drives CHIP, BANK, DUMP, GATE and RST_N: the channel's configuration takes its schematic and the core's its extracted standard cell. The channel's ss_cold deck with that one subcircuit swapped for the extracted cell read 51.8 dB, third harmonic -51.8 dBc, as the core's sign-off, and the unchanged deck 56.6 dB (ngspice on copies of the CI deck, 2026-12-20; note on the SFDR and the input inverters). The SFDR thus depends by about 5 dB on how the chip and window inputs are driven; which input carries it is not yet isolated (listed in `signoff/pending`). Both readings meet the 48 dB limit.
 
 ### The plan's block rows
 
@@ -87,10 +87,11 @@ The solver settings were compared on the sfdr deck at tt (note on the solver set
 
 - Crossed corners (`make crossed-corners`, 2026-12-20, on the present cells and extracted core, no cell having changed since, with the function bench of that time): every row of the specification that those benches carry was met at ff_hot_low (ff, 1.08 V, 85 C), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives): held swing 0.9998 to 1.0021 V (then read as the greatest minus the least held window), calibration 7.18 to 7.25 periods, OTA phase margin 83.4 to 87.2 deg, CMFB phase margin 96.6 to 115.9 deg, start-up 6.7 to 17.4 mV. The plan's block rows missed there as at the locked corners: comparator offset sigma 1.29 mV (ff_hot_low) and 1.72 mV (ff_hot_wcs), comparator decision 3.39 ns (ss_cold_bcs), DAC settling 0.67 to 1.49 ns. The thinnest chip-0 margins were at ff_hot_wcs, 35 ps for the join and 82 ps for chip 1.
 - Input common mode, with VCMI following the input (`signoff sim signoff/design.toml function_cm` and `trim_cm` with `--at input_cm=0.30,0.40`, function nominal and trim on mismatch samples 1 and 2, 2026-12-20; at ss_cold with the trim bench still at reltol 1e-3, just before commit 8313f34 moved it to 2e-3, and at ff_hot on 8313f34). Every row was met. Held swing 0.997 V at ss_cold for both levels and 0.992 and 0.993 V at ff_hot for 0.30 and 0.40 V, calibration 7.17 to 7.28 periods. Offset after trim, samples 1 and 2: 0.20 and 0.89 mV at ss_cold and 0.30 V, 0.73 and 1.30 mV at ss_cold and 0.40 V (the level that corner already runs at), 1.98 and 0.16 mV at ff_hot and 0.30 V, 1.40 and 0.75 mV at ff_hot and 0.40 V, against 1.70 and 0.44 mV at ff_hot's own 0.35 V in CI.
-- Band sweep (`signoff sim signoff/design.toml sfdr_band --at tone_index=1,2,4,6,7`, at tt and at ss_cold, commit 8313f34, 2026-12-20): SFDR 74.4 and 57.3 dB at 4.9 MHz, 64.4 and 65.7 dB at 83.0 MHz, 65.4 and 56.0 dB at 245.1 MHz (tt and ss_cold), all met. At 401.4 and 497.1 MHz the SFDR was not measured, at either corner: the in-run fit read the held carrier 27 to 340 times below its target, the scaled carrier stood 4.6 to 11.4 dB below -1 dBFS (the post fails such a record) and one run stopped on a time step too small; the cause is not yet isolated (note on the band sweep above 400 MHz), and 161.1 and 323.2 MHz were not run. This is listed in `signoff/pending`.
+- Band sweep, the sfdr test at seven coherent tones each with its own pattern (`signoff sim signoff/design.toml sfdr_band`, at tt and at ss_cold, 2026-12-20; tones 1, 2 and 4 with `--at tone_index=1,2,4` on commit 8313f34, tones 3, 5, 6 and 7 with `--at tone_index=3,5,6,7` on commit b97b031). Every tone met 48 dB at both corners; SFDR at tt and ss_cold: 74.4 and 57.3 dB at 4.9 MHz, 64.4 and 65.7 dB at 83.0 MHz, 72.5 and 59.3 dB at 161.1 MHz, 65.4 and 56.0 dB at 245.1 MHz, 67.1 and 56.1 dB at 323.2 MHz, 63.6 and 52.0 dB at 401.4 MHz (the bank image at -52.0 dBc leads at ss_cold), 63.5 and 52.4 dB at 497.1 MHz (the third harmonic leads). The carriers of the four tones rerun stood between -1.06 and -0.83 dBFS. An earlier run of 401.4 and 497.1 MHz on 8313f34 had no chopping: the band stimulus held the chips for tones 3, 6 and 7 (note on the band sweep above 400 MHz), which b97b031 mends and a test now guards. About 770 to 1040 CPU s a tone, with 8 runs sharing the 8 cores.
 - Start-up calibration with RST_N released right after the 1 us supply ramp (`signoff sim signoff/design.toml startup_cal_early --corner ff_hot --samples 2`, commit bb8e1ae, 2026-12-20): calibration 7.17 periods, codes 40 and 35, offsets after trim 3.17 and 1.99 mV on mismatch samples 1 and 2 (met), against codes 38 and 35 and 1.70 and 0.44 mV from a settled start in CI.
-- Start-up calibration with the 1 us minimum reset (`signoff sim signoff/design.toml startup_cal --corner ff_hot --samples 2`, commit bb8e1ae, 2026-12-20, schematic with the extracted core): calibration 7.17 periods, codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed on mismatch samples 1 and 2 (met, at most 5 mV), about 3470 CPU s a run. Not rerun at ss_cold since the revision (listed in `signoff/pending`).
-- Not run on this design: the chip-stream windows after trim (`make trim-chips`, split from the trim bench in this revision; the design review's D1 row gives their figures from the trim bench before the split). The start-up calibration of the first cut, sample 1 at ff_hot and ss_cold, stored codes 33 and 32 with offsets after trim of 2.32 and 1.18 mV (design review).
+- Start-up calibration with the 1 us minimum reset, RST_N released 1 us after the supply ramp (`signoff sim signoff/design.toml startup_cal --corner ff_hot --samples 2`, commit bb8e1ae, 2026-12-20, schematic with the extracted core): calibration 7.17 periods, codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed on mismatch samples 1 and 2 (met, at most 5 mV), about 3470 CPU s a run. At ss_cold (the same command with `--corner ss_cold`, commit b97b031): calibration 7.28 and 7.27 periods, codes 39 and 37, offsets after trim 0.88 and 1.80 mV from 10.70 and 8.86 mV untrimmed (met), about 2000 CPU s a run. These runs cover mismatch samples 1 and 2 only, not the row's 8.
+- Chip streams after trim (`make trim-chips` at tt, ss_cold and ff_hot, 8 mismatch samples each, commit b97b031 with its two rows added, 2026-12-20): the LFSR windows repeat the CI trim bench's offsets to the last digit, and two windows each of steady chips and of the sfdr pattern at zero input follow. Offset with steady chips 0.43 to 2.68 mV at tt, 0.43 to 1.75 at ss_cold and 0.28 to 4.12 at ff_hot (met); with the sfdr pattern 0.22 to 3.18 mV, 0.46 to 2.46 and 0.28 to 5.28 mV, missed at ff_hot sample 3, the sample that misses in CI with LFSR chips (listed). The quad's charge in operation (LFSR minus steady) read -0.78 to 1.05 mV, and pattern minus steady -0.43 to 1.38 mV, over the three corners. About 330 to 410 CPU s a run.
+- The start-up calibration of the first cut, sample 1 at ff_hot and ss_cold, stored codes 33 and 32 with offsets after trim of 2.32 and 1.18 mV (design review).
 
 Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
 
