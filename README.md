@@ -14,7 +14,7 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 8313f34 on 2026-12-20, started at 17:47, which ran `signoff run` on `signoff/digra.toml` (the channel) and `signoff/core.toml` (the drawn core) side by side and took 47.5 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at; the spec check took 42 minutes and the planted fault's function run 4.7 more. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The channel model and the trim logic's own benches are not built yet.
+The figures below were made by `.ci/run` on a clean clone of commit d7b0454 on 2026-12-20, started at 22:53, which ran `signoff run` on `signoff/digra.toml` (the channel) and `signoff/core.toml` (the drawn core) side by side and took 41.0 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at; the spec check took 35.2 minutes and the planted fault's function run 5.3 more. Every figure in the tables below, apart from the CPU times, reads the same as in the earlier CI run of commit 8313f34, which took 47.5 minutes. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The channel model and the trim logic's own benches are not built yet.
 
 ### The specification's rows
 
@@ -73,13 +73,13 @@ CPU time of each transient bench at ss_cold in that run, with 8 to 11 runs shari
 
 | Bench | Runs in CI | CPU s a run at ss_cold |
 |---|---|---|
-| sfdr, channel and core sign-offs | 3 + 3 | 1720 (channel), 1734 (core) |
-| trim | 24 | 375 to 522 |
-| function | 3, and 1 under the planted fault | 608 |
-| power | 1, at tt | 229 at tt |
-| startup | 3 | 142 |
-| comparator | 24 | 51 to 66 |
-| dac | 24 | 18 to 26 |
+| sfdr, channel and core sign-offs | 3 + 3 | 1376 (channel), 1345 (core) |
+| trim | 24 | 360 to 460 |
+| function | 3, and 1 under the planted fault | 403 |
+| power | 1, at tt | 242 at tt |
+| startup | 3 | 145 |
+| comparator | 24 | 57 to 67 |
+| dac | 24 | 20 to 27 |
 
 The solver settings were compared on the sfdr deck at tt (note on the solver settings, schematic core, ngspice on copies of one deck): reltol 1e-4 gave 67.4 dB in 3067 CPU s, reltol 1e-3 70.7 dB in 1245 s, and reltol 1e-3 with trtol 20, which the sfdr bench uses, 69.1 dB in 819 s. The trapezoidal rule read 52.6 dB on the same deck (image at -52.6 dBc) and is not used there. The trim bench uses the trapezoidal rule and reltol 2e-3, which moved its offsets by 0.09 mV or less.
 
@@ -106,10 +106,10 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | `make signoff` | runs `signoff run` on `signoff/digra.toml` (the channel, every bench at every corner of its rows) and `signoff/core.toml` (the drawn core) side by side, and prints both |
 | `make gds`, `make layout-png` | draws the core into `build/gds/core.gds` and renders `doc/core-layout.png` from it |
 | `make crossed-corners` | runs by hand each block's shortest bench and the function bench at the crossed corners of `signoff/design.toml` |
-| `make band-sweep` | runs by hand the sfdr test at seven tones from 4.9 to 497.1 MHz at tt and ss_cold (about 20 CPU minutes a tone) |
+| `make band-sweep` | runs by hand the sfdr test at seven tones from 4.9 to 497.1 MHz at tt and ss_cold (about 13 to 23 CPU minutes a tone) |
 | `make trim-chips CORNER=ff_hot` | runs by hand the trim bench continued with two windows of steady chips and two of the sfdr pattern (8 mismatch samples) |
 | `make input-cm SAMPLES=2` | runs by hand the function bench and the trim bench (mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot |
-| `make startup-cal CORNER=ff_hot` | runs by hand a calibration from a supply ramp with the 1 us minimum reset, and one with RST_N released right after the ramp (two mismatch samples each, about 30 CPU minutes a run) |
+| `make startup-cal CORNER=ff_hot` | runs by hand a calibration from a supply ramp with the 1 us minimum reset, and one with RST_N released right after the ramp (two mismatch samples each, about 35 to 60 CPU minutes a run) |
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `make signoff`.
 

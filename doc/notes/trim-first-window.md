@@ -42,4 +42,4 @@ The start-up case with a ramping supply and the minimum reset stays with `make s
 
 The brackets are now about one code wide, as a search whose decisions agree with each other gives, and tt and ss_cold meet the limit. ff_hot sample 3 still reads 5.35 mV. Its search read 0.25 mV at code 32 and 2.89 mV at code 33 and stopped at 32, so the comparator threshold lies between those two readings. The two clean windows then held 4.40 mV (bank A) and 5.35 mV (bank B) at that same code, 4.15 and 5.10 mV more than the calibration read: a term of operation that the calibration, with the quad open and its outputs at VCMI, does not see. The second window reads more than the first, so this is not the carrier's memory, which decays. Its cause is not yet isolated, and the row stays in the pending list with this figure.
 
-In the CI run on a clean clone of 2026-12-20 (commit 8313f34), with the trim bench at reltol 2e-3, the offset after trim read 0.20 to 3.27 mV at tt, 0.52 to 2.50 mV at ss_cold and 0.10 to 5.37 mV at ff_hot, where sample 3 read 0.34 mV at code 32 in calibration and 4.48 and 5.37 mV on the clean windows.
+In the CI runs on clean clones of 2026-12-20 (commits 8313f34 and d7b0454, the same figures), with the trim bench at reltol 2e-3, the offset after trim read 0.20 to 3.27 mV at tt, 0.52 to 2.50 mV at ss_cold and 0.10 to 5.37 mV at ff_hot, where sample 3 read 0.34 mV at code 32 in calibration and 4.48 and 5.37 mV on the clean windows.
