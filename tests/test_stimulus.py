@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STIMULI = ROOT / "benches" / "stimuli"
 sys.path.insert(0, str(ROOT / "tools"))
 import stimulus  # noqa: E402
+from digra.measure import values  # noqa: E402
 
 
 # THE COMMITTED STIMULI ARE THE GENERATOR'S
@@ -41,19 +42,12 @@ meas tran level_max max v(chip_logic)
 """
 
 
-def measure(text, name):
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[0] == name and fields[1] == "=":
-            return float(fields[2])
-    raise AssertionError(f"{name} not printed")
-
-
 @pytest.mark.parametrize("index", range(1, len(stimulus.BAND_TONES) + 1))
 def test_tone_index_selects_its_pattern(tmp_path, index):
     deck = tmp_path / "band.sp"
     deck.write_text(DECK.format(index=index, band=STIMULI / "band.inc"))
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
-    assert measure(run.stdout, "wrong_max") == 0.0
-    assert measure(run.stdout, "level_max") == 1.0
+    found = values(run.stdout)
+    assert found["wrong_max"] == 0.0
+    assert found["level_max"] == 1.0

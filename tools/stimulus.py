@@ -131,7 +131,7 @@ def write_band(out):
     # Each band source is weighted by a 0/1 parameter. A chain of ternaries in the B source itself gave a zero chip
     # stream for tone_index 3, 6 and 7 in ngspice (note on the band sweep above 400 MHz).
     indices = range(1, len(BAND_TONES) + 1)
-    weights = "".join(f".param band_on{index}={{tone_index == {index} ? 1 : 0}}\n" for index in indices)
+    weights = "".join(f".param band_on{index}={chain([(index, '1')])}\n" for index in indices)
     chips = " + ".join(f"band_on{index}*v(band{index})" for index in indices)
     (out / "band.inc").write_text(
         header(f"Band sweep: {len(BAND_TONES)} coherent tones, each with its own pattern, chosen by tone_index")
