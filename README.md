@@ -14,7 +14,7 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit d7b0454 on 2026-12-20, started at 22:53, which ran `signoff run` on `signoff/digra.toml` (the channel) and `signoff/core.toml` (the drawn core) side by side and took 41.0 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at; the spec check took 35.2 minutes and the planted fault's function run 5.3 more. Every figure in the tables below, apart from the CPU times, reads the same as in the earlier CI run of commit 8313f34, which took 47.5 minutes. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The channel model and the trim logic's own benches are not built yet.
+The figures below were made by `.ci/run` on a clean clone of commit 8aa411c on 2026-12-21, started at 00:25, which ran `signoff run` on `signoff/digra.toml` (the channel) and `signoff/core.toml` (the drawn core) side by side and took 50.0 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at; the spec check took 43.1 minutes and the planted fault's function run 6.2 more. Every figure in the tables below, apart from the CPU times, reads the same as in the earlier CI runs of commits 8313f34 (47.5 minutes), d7b0454 (41.0) and 4e6b497 (42.1); each bench took about a fifth more CPU time in this run than in the two runs before it, on the same decks and an otherwise idle machine; why is not known. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The channel model and the trim logic's own benches are not built yet.
 
 ### The specification's rows
 
@@ -73,13 +73,13 @@ CPU time of each transient bench at ss_cold in that run, with 8 to 11 runs shari
 
 | Bench | Runs in CI | CPU s a run at ss_cold |
 |---|---|---|
-| sfdr, channel and core sign-offs | 3 + 3 | 1376 (channel), 1345 (core) |
-| trim | 24 | 360 to 460 |
-| function | 3, and 1 under the planted fault | 403 |
-| power | 1, at tt | 242 at tt |
-| startup | 3 | 145 |
-| comparator | 24 | 57 to 67 |
-| dac | 24 | 20 to 27 |
+| sfdr, channel and core sign-offs | 3 + 3 | 1682 (channel), 1570 (core) |
+| trim | 24 | 423 to 535 |
+| function | 3, and 1 under the planted fault | 501 |
+| power | 1, at tt | 303 at tt |
+| startup | 3 | 199 |
+| comparator | 24 | 48 to 74 |
+| dac | 24 | 30 to 32 |
 
 The solver settings were compared on the sfdr deck at tt (note on the solver settings, schematic core, ngspice on copies of one deck): reltol 1e-4 gave 67.4 dB in 3067 CPU s, reltol 1e-3 70.7 dB in 1245 s, and reltol 1e-3 with trtol 20, which the sfdr bench uses, 69.1 dB in 819 s. The trapezoidal rule read 52.6 dB on the same deck (image at -52.6 dBc) and is not used there. The trim bench uses the trapezoidal rule and reltol 2e-3, which moved its offsets by 0.09 mV or less.
 
