@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: trim-chips input-cm all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners band-sweep clean
+.PHONY: power-blocks plots trim-chips input-cm all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners band-sweep clean
 
 all: gmid cosim gds
 
@@ -40,7 +40,10 @@ test: all
 
 # The drawn core's configuration runs beside the channel's, so its three sfdr runs overlap the channel's 24 trim
 # runs; for the first 20 minutes the two together run eleven simulations on eight cores.
+# CI runs every configuration in signoff/ whole; a new one must be added here.
+CONFIGURATIONS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 signoff: all
+	test "$(CONFIGURATIONS)" = "signoff/core.toml signoff/digra.toml" || { echo "signoff/ holds configurations that this target does not run: $(CONFIGURATIONS)"; exit 1; }
 	mkdir -p $(BUILD)
 	( signoff run -j 8 signoff/digra.toml > $(BUILD)/signoff-digra.log 2>&1; echo $$? > $(BUILD)/signoff-digra.status ) & \
 	( signoff run -j 3 signoff/core.toml > $(BUILD)/signoff-core.log 2>&1; echo $$? > $(BUILD)/signoff-core.status ) & \
@@ -54,31 +57,54 @@ typical: all
 # Calibration from power-up, run by hand (about 40 CPU minutes a sample); not part of CI
 CORNER ?= ff_hot
 startup-cal: all
-	signoff sim signoff/design.toml startup_cal --corner $(CORNER) --samples 2 --out $(BUILD)/startup/$(CORNER)
-	signoff sim signoff/design.toml startup_cal_early --corner $(CORNER) --samples 2 --out $(BUILD)/startup/$(CORNER)-early
+	signoff sim hand/design.toml startup_cal --corner $(CORNER) --samples 2 --out $(BUILD)/startup/$(CORNER)
+	signoff sim hand/design.toml startup_cal_early --corner $(CORNER) --samples 2 --out $(BUILD)/startup/$(CORNER)-early
 
 # Offsets after trim with LFSR chips, steady chips and the sfdr pattern, 8 samples, run by hand; not part of CI
 trim-chips: all
-	signoff sim signoff/design.toml trim_chips --corner $(CORNER) --out $(BUILD)/trim_chips/$(CORNER)
+	signoff sim hand/design.toml trim_chips --corner $(CORNER) --out $(BUILD)/trim_chips/$(CORNER)
 
 # function (nominal) and trim (SAMPLES mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot, run by
 # hand; not part of CI
 SAMPLES ?= 8
 input-cm: all
 	for corner in ss_cold ff_hot; do \
-	  signoff sim signoff/design.toml function_cm --corner $$corner --at input_cm=0.30,0.40 --samples 0 --out $(BUILD)/input_cm/$$corner-function && \
-	  signoff sim signoff/design.toml trim_cm --corner $$corner --at input_cm=0.30,0.40 --samples $(SAMPLES) --out $(BUILD)/input_cm/$$corner-trim; done
+	  signoff sim hand/design.toml function_cm --corner $$corner --at input_cm=0.30,0.40 --samples 0 --out $(BUILD)/input_cm/$$corner-function && \
+	  signoff sim hand/design.toml trim_cm --corner $$corner --at input_cm=0.30,0.40 --samples $(SAMPLES) --out $(BUILD)/input_cm/$$corner-trim; done
 
-# Each block's shortest bench at the crossed corners of signoff/design.toml, run by hand; not part of CI
+# Each block's shortest bench at the crossed corners of hand/design.toml, run by hand; not part of CI
 CROSSED := ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSED_BENCHES := ota_loop cm_loop startup comparator dac function
 crossed-corners: all
-	for corner in $(CROSSED); do signoff sim signoff/design.toml $(CROSSED_BENCHES) --corner $$corner -j 2 --out $(BUILD)/crossed/$$corner; done
+	for corner in $(CROSSED); do signoff sim hand/design.toml $(CROSSED_BENCHES) --corner $$corner -j 2 --out $(BUILD)/crossed/$$corner; done
 
 # The sfdr test at the seven tones of the band sweep, at tt and ss_cold, run by hand; not part of CI
 BAND_TONES := 1,2,3,4,5,6,7
 band-sweep: all
-	for corner in tt ss_cold; do signoff sim signoff/design.toml sfdr_band --corner $$corner --at tone_index=$(BAND_TONES) -j 4 --out $(BUILD)/band/$$corner; done
+	for corner in tt ss_cold; do signoff sim hand/design.toml sfdr_band --corner $$corner --at tone_index=$(BAND_TONES) -j 4 --out $(BUILD)/band/$$corner; done
 
 clean:
 	rm -rf $(BUILD) spec
+
+# Power of each block at tt, from the power deck with an ammeter in each block's supply, run by hand; not part of CI
+power-blocks: all
+	$(PYTHON) tools/power_blocks.py $(BUILD)/power_blocks
+	signoff sim hand/design.toml power_blocks --corner tt --out $(BUILD)/power_blocks/run
+
+# The datasheet's plots, from a CI run's folder (RUN, the root of the clone that ran it), the power-blocks run and
+# the model sweep (SWEEP, its printed table)
+RUN ?= .
+SWEEP ?= $(BUILD)/model_sweep/sweep.txt
+plots:
+	$(PYTHON) tools/datasheet_plots.py spectrum $(RUN)/build/signoff/digra/spec/sfdr/tt/run.log doc/plots/sfdr-spectrum.png
+	$(PYTHON) tools/datasheet_plots.py corners $(RUN)/build/signoff/digra/spec/values.csv $(RUN)/build/signoff/core/spec/values.csv doc/plots/sfdr-corners.png
+	$(PYTHON) tools/datasheet_plots.py offsets $(RUN)/build/signoff/digra/spec/values.csv doc/plots/offset-trim.png
+	$(PYTHON) tools/datasheet_plots.py power $(BUILD)/power_blocks/run/spec/power_blocks/tt/run.log doc/plots/power-blocks.png
+	$(PYTHON) tools/datasheet_plots.py carriers $(SWEEP) doc/plots/model-carriers.png
+
+# The channel model's SNDR against carrier count and single-tone frequency, run by hand; not part of CI
+.PHONY: model-sweep
+model-sweep:
+	@test -n "$(PARAMETERS)" || { echo "model-sweep: give PARAMETERS=file" >&2; exit 2; }
+	mkdir -p $(dir $(SWEEP))
+	$(PYTHON) -m digra.model sweep $(PARAMETERS) > $(SWEEP); status=$$?; cat $(SWEEP); exit $$status

@@ -146,7 +146,7 @@ The first transistor cut was read as netlists and waveforms, and its CI run was 
      - Calibration ran at a fixed VCMI while the OTA ran at the input common mode.
      - serious
      - VCMI is the mean of INP and INN through two 100 kohm halves and 2 pF, and the replica that biases the OTA's pair runs at VCMI.
-     - ``function_cm`` and ``trim_cm`` (``signoff/design.toml``, run by hand) at 0.30 and 0.40 V, at ss_cold and ff_hot: held swing 0.992 to 0.997 V, calibration 7.17 to 7.28 periods, offset after trim 0.16 to 1.98 mV on mismatch samples 1 and 2 (README, runs by hand).
+     - ``function_cm`` and ``trim_cm`` (``hand/design.toml``, run by hand) at 0.30 and 0.40 V, at ss_cold and ff_hot: held swing 0.992 to 0.997 V, calibration 7.17 to 7.28 periods, offset after trim 0.16 to 1.98 mV on mismatch samples 1 and 2 (README, runs by hand).
    * - D4
      - The banks' hold edges were one stage apart, which puts an image at fs/2 - f.
      - serious

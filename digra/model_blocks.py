@@ -1,0 +1,364 @@
+"""Block runs that measure the channel model's parameters at one corner."""
+
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from digra import measure
+from digra.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
+FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|singular matrix|no such vector", re.I)
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)", re.I | re.M)
+
+
+# RUNS
+def kit_root():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasureError("PDK_ROOT is not set")
+    kit = Path(pdk) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise MeasureError(f"no kit at {kit}")
+    return kit
+
+
+def write_spiceinit(folder):
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = list(SPICEINIT)
+    for name in OSDI:
+        if not (osdi / name).is_file():
+            raise MeasureError(f"no {osdi / name}")
+        lines.append(f"osdi {osdi / name}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def absolute_includes(text, directory):
+    """The deck's own includes, made absolute so that the deck runs from any folder."""
+    return INCLUDE.sub(lambda match: match[1] + str((directory / match[2]).resolve()), text)
+
+
+def run_deck(name, folder, header, netlist):
+    """Writes folder/NAME.sp from benches/model/NAME.sp behind the corner's header and cells, runs it, and returns
+    the log and the CPU seconds of the ngspice process."""
+    source = DECKS / f"{name}.sp"
+    title, _, body = source.read_text().partition("\n")
+    stdcells = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    for path in (Path(header), Path(netlist), stdcells):
+        if not path.is_file():
+            raise MeasureError(f"no {path}")
+    deck = "\n".join([title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+                      f".include {stdcells}", absolute_includes(body, DECKS)])
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise MeasureError(f"ngspice exited with {process.returncode} on {name}.sp; see {log}")
+    errors = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR)\b", line) or FAILURE.search(line)]
+    if errors:
+        raise MeasureError(f"{name}.sp: {errors[0].strip()}")
+    return text, cpu
+
+
+def run_all(jobs, folder, header, netlist, workers=3):
+    """Runs the named decks, at most workers at once; returns the logs and the CPU seconds of each."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run_deck, name, folder, header, netlist) for name in jobs}
+        results = {name: future.result() for name, future in futures.items()}
+    return {name: text for name, (text, _) in results.items()}, {name: cpu for name, (_, cpu) in results.items()}
+
+
+def table(folder, name, count):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasureError(f"no {path}")
+    return measure.columns(path.read_text(), count)
+
+
+# WAVEFORM HELPERS
+def span(time, start, end):
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points from {start:.4g} to {end:.4g} s")
+    return inside
+
+
+def charge(time, current, start, end):
+    """Integral of a current from start to end, with the ends interpolated."""
+    inside = span(time, start, end)
+    edges = np.interp([start, end], time, current)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([edges[0]], current[inside], [edges[1]]))
+    return float(np.trapezoid(values, points))
+
+
+def mean(time, signal, start, end):
+    return charge(time, signal, start, end) / (end - start)
+
+
+def crossing(time, signal, level, direction, start, end):
+    """The first time in [start, end] at which signal crosses level, rising (direction 1) or falling (-1)."""
+    inside = span(time, start, end)
+    times, values = time[inside], signal[inside] - level
+    for index in range(len(values) - 1):
+        before, after = values[index], values[index + 1]
+        if (direction > 0 and before < 0 <= after) or (direction < 0 and before > 0 >= after):
+            return float(times[index] + before / (before - after) * (times[index + 1] - times[index]))
+    raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level} from {start:.4g} to {end:.4g} s")
+
+
+# FITS
+RON_CEILING = 1e6  # ohm, 250 times R: a switch above it passes no signal worth modelling
+
+
+def ron_points(drop, current):
+    """Ron of each point; a switch whose current is too small or of the wrong sign reads RON_CEILING."""
+    drop, current = np.asarray(drop, float), np.asarray(current, float)
+    if drop.shape != current.shape or not np.all(np.isfinite(drop)) or not np.all(np.isfinite(current)):
+        raise MeasureError("Ron needs finite drops and currents of one length")
+    ron = np.full(drop.shape, RON_CEILING)
+    passing = current * drop > 0
+    ron[passing] = np.minimum(drop[passing] / current[passing], RON_CEILING)
+    return ron
+
+
+def fit_ron(level, drop, current):
+    """ron, slope and curvature of Ron(v) = ron + slope v + curvature v^2 by least squares."""
+    level = np.asarray(level, float)
+    if len(level) < 4 or np.ptp(level) <= 0:
+        raise MeasureError(f"a Ron fit needs four or more distinct levels, found {len(level)}")
+    ron = ron_points(drop, current)
+    # An open switch leaves its drain to float with the integrator, so its points scatter below the ceiling and a
+    # parabola through them could turn negative. One point at the ceiling therefore reads the switch as open.
+    if np.any(ron == RON_CEILING):
+        return RON_CEILING, 0.0, 0.0
+    curvature, slope, constant = np.polyfit(level, ron, 2)
+    return float(constant), float(slope), float(curvature)
+
+
+def line(x, y):
+    """Gain and intercept of y = gain x + intercept by least squares."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) < 2 or len(x) != len(y) or np.ptp(x) <= 0:
+        raise MeasureError("a line needs two or more distinct points")
+    gain, intercept = np.polyfit(x, y, 1)
+    return float(gain), float(intercept)
+
+
+def memory_fraction(after_plus, after_minus, plus, minus):
+    """Share of the previous window's held value in a zero window: zero windows after +FS and -FS against those
+    two held values."""
+    if plus == minus:
+        raise MeasureError("the +FS and -FS windows hold the same value")
+    return (after_plus - after_minus) / (plus - minus)
+
+
+def gain_compression(vin, vout, reach):
+    """A0 and k of A(vo) = A0 (1 - k vo^2), fitted to dvo/dvin over |vo| <= reach, with a linear term for any
+    asymmetry."""
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    if len(vin) < 5 or np.any(np.diff(vin) <= 0):
+        raise MeasureError("the sweep needs five or more rising input points")
+    gain = np.gradient(vout, vin)
+    inside = np.abs(vout) <= reach
+    if np.count_nonzero(inside) < 5 or vout[inside].min() > -reach / 2 or vout[inside].max() < reach / 2:
+        raise MeasureError(f"the output does not span +-{reach} V within the sweep")
+    quadratic, linear, constant = np.polyfit(vout[inside], gain[inside], 2)
+    return float(constant), float(-quadratic / constant)
+
+
+def weighted_noise(frequency, density, window):
+    """rms of a noise density (V/rtHz) weighted by 4 sin^2(pi f T), the held change over a window, with the weight
+    replaced by its mean of 2 above 300 MHz, as in the noise bench."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("a noise spectrum needs rising frequencies and finite densities")
+    weight = np.where(frequency > 300e6, 2.0, 4 * np.sin(np.pi * frequency * window) ** 2)
+    return float(math.sqrt(np.trapezoid(density ** 2 * weight, frequency)))
+
+
+def raw_ascii(text):
+    """Vectors of an ngspice ASCII raw file of one real plot, by name."""
+    header, marker, body = text.partition("\nValues:\n")
+    if not marker:
+        raise MeasureError("the raw file has no Values section")
+    try:
+        count = int(re.search(r"^No\. Variables:\s*(\d+)", header, re.M)[1])
+        points = int(re.search(r"^No\. Points:\s*(\d+)", header, re.M)[1])
+    except TypeError:
+        raise MeasureError("the raw file has no variable or point count")
+    if "complex" in re.search(r"^Flags:(.*)$", header, re.M)[1]:
+        raise MeasureError("the raw file holds complex vectors")
+    # names may hold spaces (a resistor's "nr1_body thermal noise"), so the fields are split at tabs
+    rows = [line.split("\t") for line in header.partition("Variables:")[2].split("\n") if line.strip()]
+    names = [row[2].strip() for row in rows if len(row) >= 4 and row[1].strip().isdigit()]
+    if len(names) != count:
+        raise MeasureError(f"the raw file lists {len(names)} of {count} variables")
+    fields = body.split()
+    if len(fields) != points * (count + 1):
+        raise MeasureError(f"the raw file holds {len(fields)} fields, not {points * (count + 1)}")
+    try:
+        values = np.array(fields, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise MeasureError(f"the raw file has a garbled number: {error}")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def noise_totals(vectors):
+    """Each device's total noise density: a vector whose name is another's plus '_' and a suffix is one of its
+    components and is left out."""
+    names = [name for name in vectors if name.startswith("onoise_n.")]
+    return {name: vectors[name] for name in names if not any(other != name and name.startswith(other + "_") for other in names)}
+
+
+# BLOCK RUNS
+# The deck timing that the analyses below read, in seconds.
+T0 = 2e-9
+WINDOW = 32e-9
+QUAD_FIRST, QUAD_STEP = 3e-9, 4.5e-9
+QUAD_LEVELS = 6
+QUAD_EDGES = (4e-9, 7e-9, 10e-9, 13e-9)  # rise, fall, rise, fall in window 2, each read for 3 ns
+QUAD_EDGE_SPAN = 3e-9
+SETTLED = 1.5e-9  # each DC level is averaged over its last 1.5 ns, less 0.1 ns before the next step
+WINDOW_CODE_STEPS = 16  # window 6 holds code 48 against 32
+WINDOWS = 7
+BANK_FIRST, BANK_STEP, BANK_LEVELS = 2e-9, 3e-9, 5
+BANK_HOLD = 17.5e-9
+FULL_SCALE_OUTPUT = 0.5  # differential OTA output over which the gain is fitted, 25 % beyond full scale
+
+
+def level_means(time, signals, first, step, count, offset=0.0):
+    """The mean of each signal over the settled end of each DC level."""
+    ends = [offset + first + (index + 1) * step for index in range(count)]
+    return [np.array([mean(time, signal, end - SETTLED, end - 0.1e-9) for end in ends]) for signal in signals]
+
+
+def quad_parameters(time, columns):
+    """Ron fits of the four switches from windows 0 (chips +1) and 1 (chips -1), and the charge per chip rise and
+    fall from window 2 against window 3."""
+    _, _, inp, inn, xp, xn, current_p, current_n = columns
+    found = {}
+    # q1 INP to XP and q2 INN to XN on the plus phase, q3 INP to XN and q4 INN to XP on the minus phase
+    switches = {1: (0, inp, xp, current_p), 2: (0, inn, xn, current_n), 3: (1, inp, xn, current_n), 4: (1, inn, xp, current_p)}
+    for number, (window, source, drain, current) in switches.items():
+        offset = T0 + window * WINDOW
+        positive, negative, mid, end, flow = level_means(time, [inp, inn, source, drain, current], QUAD_FIRST, QUAD_STEP,
+                                                         QUAD_LEVELS, offset)
+        level = mid - (positive + negative) / 2
+        ron, slope, curvature = fit_ron(level, mid - end, flow)
+        found[f"chopper_ron_q{number}_ohm"] = ron
+        found[f"chopper_ron_slope_q{number}_ohm_per_v"] = slope
+        found[f"chopper_ron_curvature_q{number}_ohm_per_v2"] = curvature
+    difference = current_p - current_n
+    charges = []
+    for edge in QUAD_EDGES:
+        start = T0 + 2 * WINDOW + edge
+        charges.append(charge(time, difference, start, start + QUAD_EDGE_SPAN)
+                       - charge(time, difference, start + WINDOW, start + WINDOW + QUAD_EDGE_SPAN))
+    found["chopper_charge_rise_c"] = float(np.mean(charges[0::2]))
+    found["chopper_charge_fall_c"] = float(np.mean(charges[1::2]))
+    return found
+
+
+def window_parameters(time, columns, level):
+    """Held gain, banks, memory, DAC step, integration time, hold skew, summing nodes and R and Cf in the circuit.
+
+    Windows 0 to 6 carry 0 -FS +FS 0 -FS 0 0; even windows end on bank A, odd ones on bank B, and window 6 holds
+    16 code steps more than the others. Window 0, the first after the operating point, is not read.
+    """
+    held_a, held_b, out_diff, sum_diff, outp, outn, sp, sn, xp, xn, current_p, current_n, gate_a, gate_b, dump_gate, \
+        dump_level = columns
+    if not level > 0:
+        raise MeasureError(f"the full-scale level {level} is not positive")
+    holds, held, output, opens, edges = {}, {}, {}, {}, {}
+    for window in range(1, WINDOWS):
+        end = T0 + (window + 1) * WINDOW
+        gate = gate_a if window % 2 == 0 else gate_b
+        edges[window] = crossing(time, dump_level, 0, 1, end - 1e-9, end + 1e-9)
+        holds[window] = crossing(time, gate, 0.5, -1, end - 1e-9, end + 3e-9)
+        opens[window] = crossing(time, dump_gate, 0.5, -1, end - WINDOW, end - WINDOW + 4e-9)
+        output[window] = float(np.interp(holds[window], time, out_diff))
+        held[window] = mean(time, held_a if window % 2 == 0 else held_b, end + 20e-9, end + 26e-9)
+    found = {
+        "held_gain_blocks": (held[2] - held[4]) / (2 * level),
+        "memory_fraction": memory_fraction(held[3], held[5], held[2], held[4]),
+        "integration_s": holds[2] - opens[2],
+        "hold_skew_s": (holds[3] - edges[3]) - (holds[2] - edges[2]),
+    }
+    found["bank_a_gain"], found["bank_a_pedestal_v"] = line([output[index] for index in (2, 4, 6)],
+                                                            [held[index] for index in (2, 4, 6)])
+    found["bank_b_gain"], found["bank_b_pedestal_v"] = line([output[index] for index in (1, 3, 5)],
+                                                            [held[index] for index in (1, 3, 5)])
+    # Windows 3 and 5 follow +FS and -FS, so their mean output carries no memory.
+    found["dac_step_v"] = found["bank_a_gain"] * (output[6] - (output[3] + output[5]) / 2) / WINDOW_CODE_STEPS
+
+    # RAMP OF THE +FS AND -FS WINDOWS
+    def ramp(window, signal):
+        start = T0 + window * WINDOW
+        return mean(time, signal, start + 4e-9, start + 31e-9)
+
+    def swing(window, current, plate_in, plate_out):
+        across = plate_in - plate_out
+        return (charge(time, current, opens[window], holds[window]),
+                float(np.interp(holds[window], time, across) - np.interp(opens[window], time, across)))
+
+    differential = current_p - current_n
+    found["ota_gm_s"] = (ramp(2, differential) - ramp(4, differential)) / (ramp(2, sum_diff) - ramp(4, sum_diff))
+    for side, current, near, far, plate_in, plate_out in (("p", current_p, xp, sp, sp, outn), ("n", current_n, xn, sn, sn, outp)):
+        found[f"resistor_{side}_ohm"] = (ramp(2, near - far) - ramp(4, near - far)) / (ramp(2, current) - ramp(4, current))
+        (charge_plus, across_plus), (charge_minus, across_minus) = (swing(window, current, plate_in, plate_out) for window in (2, 4))
+        found[f"feedback_{side}_f"] = (charge_plus - charge_minus) / (across_plus - across_minus)
+    return found
+
+
+def bank_parameters(time, columns, output_cm, sink=50e-6):
+    """Ron fit of the bank A switches from both sides' DC levels with a sink of 50 uA on each plate, and one bank
+    side's capacitance from the ramp of its plate under the sink after the hold."""
+    outp, outn, holdp, holdn, _ = columns
+    outp_level, outn_level, holdp_level, holdn_level = level_means(time, [outp, outn, holdp, holdn], BANK_FIRST, BANK_STEP,
+                                                                   BANK_LEVELS)
+    level = np.concatenate((outp_level - output_cm, outn_level - output_cm))
+    drop = np.concatenate((outp_level - holdp_level, outn_level - holdn_level))
+    ron, slope, curvature = fit_ron(level, drop, np.full(drop.shape, sink))
+    capacitance = []
+    for plate in (holdp, holdn):
+        inside = span(time, BANK_HOLD + 0.5e-9, BANK_HOLD + 1.8e-9)
+        rate = np.polyfit(time[inside], plate[inside], 1)[0]
+        if not rate < 0:
+            raise MeasureError(f"the held plate does not fall under the sink (rate {rate:.4g} V/s)")
+        capacitance.append(-sink / rate)
+    return {"bank_ron_ohm": ron, "bank_ron_slope_ohm_per_v": slope, "bank_ron_curvature_ohm_per_v2": curvature,
+            "hold_f": float(np.mean(capacitance))}
+
+
+def comparator_offset(found):
+    return (measure.bisected(found, "offset_a") + measure.bisected(found, "offset_b")) / 2
+
+
+NOISE_TERMS = ("onoise_n.xint.xota.", "onoise_n.xint.xnetwork.xrp.nr1", "onoise_n.xint.xnetwork.xrn.nr1")
+
+
+def resistor_ota_noise(vectors, window=31e-9):
+    """Held-output rms of the input resistors and every OTA device."""
+    totals = noise_totals(vectors)
+    chosen = [name for name in totals if name.startswith(NOISE_TERMS)]
+    if not any(name.startswith(NOISE_TERMS[0]) for name in chosen) or sum(name in totals for name in NOISE_TERMS[1:]) != 2:
+        raise MeasureError("the noise run lacks the OTA's or an input resistor's terms")
+    if "frequency" not in vectors:
+        raise MeasureError("the noise run has no frequency vector")
+    density = np.sqrt(sum(totals[name] ** 2 for name in chosen))
+    return weighted_noise(vectors["frequency"], density, window)

@@ -1,0 +1,196 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from digra import measure, model_blocks
+from digra.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+R = 4000.0
+
+
+# RON FIT
+def ron_curve(level, ron=40.0, slope=25.0, curvature=120.0):
+    return ron + slope * level + curvature * level ** 2
+
+
+def test_ron_fit_recovers_a_known_curve():
+    level = np.array([-0.2, -0.1, -0.05, 0.05, 0.1, 0.2])
+    current = level / R + 1e-6
+    drop = current * ron_curve(level)
+    assert model_blocks.fit_ron(level, drop, current) == pytest.approx((40.0, 25.0, 120.0), rel=1e-9)
+
+
+def test_ron_fit_keeps_the_sign_of_the_slope():
+    level = np.array([-0.2, -0.1, -0.05, 0.05, 0.1, 0.2])
+    current = level / R
+    drop = current * ron_curve(level, slope=-25.0)
+    ron, slope, curvature = model_blocks.fit_ron(level, drop, current)
+    assert slope == pytest.approx(-25.0, rel=1e-9)
+    assert ron == pytest.approx(40.0, rel=1e-9)
+
+
+def test_ron_of_an_open_switch_is_large_and_finite():
+    level = np.array([-0.2, -0.1, -0.05, 0.05, 0.1, 0.2])
+    drop = level
+    current = np.array([1e-12, -2e-12, 0.0, 3e-13, -1e-12, 2e-12])
+    assert model_blocks.fit_ron(level, drop, current) == (model_blocks.RON_CEILING, 0.0, 0.0)
+
+
+def test_ron_of_a_switch_open_at_some_levels_reads_open():
+    level = np.array([0.2, -0.2, 0.1, -0.1, 0.05, -0.05])
+    drop = np.array([0.21, -0.31, 0.074, -0.088, 0.070, -0.032])
+    current = np.array([-1.3e-6, -6.2e-8, 1.06e-6, 5.4e-8, 8.8e-8, -7.8e-8])
+    assert model_blocks.fit_ron(level, drop, current) == (model_blocks.RON_CEILING, 0.0, 0.0)
+
+
+def test_ron_fit_rejects_too_few_levels_and_nan():
+    with pytest.raises(MeasureError):
+        model_blocks.fit_ron([0.1, 0.1, 0.1, 0.1], [1e-3] * 4, [1e-5] * 4)
+    with pytest.raises(MeasureError):
+        model_blocks.fit_ron([-0.2, -0.1, 0.1, 0.2], [1e-3, math.nan, 1e-3, 1e-3], [1e-5] * 4)
+
+
+# CHARGE
+def test_charge_of_a_known_pulse_between_grid_points():
+    time = np.linspace(0, 10e-9, 1001)
+    current = 2e-6 + 50e-6 * np.exp(-0.5 * ((time - 4e-9) / 0.2e-9) ** 2)
+    area = 50e-6 * 0.2e-9 * math.sqrt(2 * math.pi)
+    assert model_blocks.charge(time, current, 2.0037e-9, 7.0011e-9) == pytest.approx(area + 2e-6 * 4.9974e-9, rel=1e-4)
+
+
+def quad_case(rise=3e-15, fall=-1e-15, offset=0.4e-6):
+    """quad.txt as the deck would write it, with known switches and charges."""
+    time = np.arange(0, 130e-9, 10e-12)
+    vdiff = np.zeros_like(time)
+    levels = (0.4, -0.4, 0.2, -0.2, 0.1, -0.1)
+    for window in (0, 1):
+        for index, value in enumerate(levels):
+            start = model_blocks.T0 + window * model_blocks.WINDOW + model_blocks.QUAD_FIRST + index * model_blocks.QUAD_STEP
+            vdiff[(time >= start) & (time < start + model_blocks.QUAD_STEP)] = value
+    common = 0.35
+    inp, inn = common + vdiff / 2, common - vdiff / 2
+    plus = time < model_blocks.T0 + model_blocks.WINDOW
+    current_p = np.where(plus, (inp - common) / R, (inn - common) / R)
+    current_n = np.where(plus, (inn - common) / R, (inp - common) / R)
+    curves = {1: (30.0, 7.0, 2.0), 2: (31.0, -6.0, 1.0), 3: (32.0, 5.0, -3.0), 4: (33.0, 4.0, 0.5)}
+    xp = np.where(plus, inp - current_p * ron_curve(inp - common, *curves[1]), inn - current_p * ron_curve(inn - common, *curves[4]))
+    xn = np.where(plus, inn - current_n * ron_curve(inn - common, *curves[2]), inp - current_n * ron_curve(inp - common, *curves[3]))
+    # a steady difference in windows 2 and 3 alone, which the baseline window takes out
+    current_n = current_n - offset * (time >= model_blocks.T0 + 2 * model_blocks.WINDOW)
+    for index, edge in enumerate(model_blocks.QUAD_EDGES):
+        middle = model_blocks.T0 + 2 * model_blocks.WINDOW + edge + 0.7e-9
+        area = rise if index % 2 == 0 else fall
+        current_p = current_p + area / (0.15e-9 * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((time - middle) / 0.15e-9) ** 2)
+    return time, [vdiff, vdiff, inp, inn, xp, xn, current_p, current_n], curves
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-15, -1e-15), (-1e-15, 3e-15)])
+def test_quad_switches_and_charges(rise, fall):
+    time, columns, curves = quad_case(rise, fall)
+    found = model_blocks.quad_parameters(time, columns)
+    for number, (ron, slope, curvature) in curves.items():
+        assert found[f"chopper_ron_q{number}_ohm"] == pytest.approx(ron, rel=1e-6)
+        assert found[f"chopper_ron_slope_q{number}_ohm_per_v"] == pytest.approx(slope, rel=1e-5)
+        assert found[f"chopper_ron_curvature_q{number}_ohm_per_v2"] == pytest.approx(curvature, rel=1e-4)
+    assert found["chopper_charge_rise_c"] == pytest.approx(rise, rel=1e-3)
+    assert found["chopper_charge_fall_c"] == pytest.approx(fall, rel=1e-3)
+
+
+# MEMORY AND BANKS
+def test_memory_fraction_in_both_orders():
+    assert model_blocks.memory_fraction(0.402e-3, -0.398e-3, 0.4, -0.4) == pytest.approx(1e-3, rel=1e-9)
+    assert model_blocks.memory_fraction(-0.398e-3, 0.402e-3, -0.4, 0.4) == pytest.approx(1e-3, rel=1e-9)
+    assert model_blocks.memory_fraction(-0.398e-3, 0.402e-3, 0.4, -0.4) == pytest.approx(-1e-3, rel=1e-9)
+    with pytest.raises(MeasureError):
+        model_blocks.memory_fraction(1e-3, 0, 0.2, 0.2)
+
+
+def test_bank_gain_and_pedestal_in_both_orders():
+    output = [0.41, -0.39, 0.012]
+    held = [0.985 * value - 2.5e-3 for value in output]
+    assert model_blocks.line(output, held) == pytest.approx((0.985, -2.5e-3), rel=1e-9)
+    assert model_blocks.line(output[::-1], held[::-1]) == pytest.approx((0.985, -2.5e-3), rel=1e-9)
+    with pytest.raises(MeasureError):
+        model_blocks.line([0.1, 0.1], [0.2, 0.3])
+
+
+def test_crossing_takes_the_asked_direction():
+    time = np.linspace(0, 4e-9, 401)
+    signal = np.sin(2 * np.pi * time / 2e-9)
+    assert model_blocks.crossing(time, signal, 0.5, 1, 0, 4e-9) == pytest.approx(2e-9 / 12, rel=1e-3)
+    assert model_blocks.crossing(time, signal, 0.5, -1, 0, 4e-9) == pytest.approx(5 * 2e-9 / 12, rel=1e-3)
+    with pytest.raises(MeasureError):
+        model_blocks.crossing(time, signal, 2.0, 1, 0, 4e-9)
+
+
+# OTA GAIN
+def test_gain_compression_of_a_tanh_output():
+    gain, compression = 600.0, 0.8
+    vin = np.linspace(-4e-3, 4e-3, 1601)
+    vout = np.tanh(gain * math.sqrt(compression) * vin) / math.sqrt(compression)
+    assert model_blocks.gain_compression(vin, vout, 0.5) == pytest.approx((gain, compression), rel=2e-3)
+
+
+def test_gain_compression_needs_the_output_span():
+    vin = np.linspace(-4e-3, 4e-3, 801)
+    with pytest.raises(MeasureError):
+        model_blocks.gain_compression(vin, 20 * vin, 0.5)
+
+
+# NOISE
+def test_weighted_noise_of_a_white_density():
+    frequency = np.linspace(1e3, 1e9, 400001)
+    window = 31e-9
+    density = 10e-9
+    low = 2 * 300e6 - math.sin(2 * math.pi * 300e6 * window) / (math.pi * window) - (2 * 1e3 - math.sin(2 * math.pi * 1e3 * window) / (math.pi * window))
+    expected = density * math.sqrt(low + 2 * (1e9 - 300e6))
+    assert model_blocks.weighted_noise(frequency, np.full(frequency.shape, density), window) == pytest.approx(expected, rel=2e-3)
+
+
+def test_raw_file_and_device_totals():
+    vectors = model_blocks.raw_ascii((CASES / "model_blocks_noise_raw.txt").read_text())
+    assert list(vectors["frequency"]) == [1e4, 2e4]
+    assert list(model_blocks.noise_totals(vectors)) == ["onoise_n.xint.xnetwork.xrp.nr1"]
+
+
+def test_noise_without_the_ota_fails():
+    vectors = model_blocks.raw_ascii((CASES / "model_blocks_noise_raw.txt").read_text())
+    with pytest.raises(MeasureError):
+        model_blocks.resistor_ota_noise(vectors)
+
+
+# MISSING OR GARBLED OUTPUT
+def test_truncated_raw_file_fails():
+    with pytest.raises(MeasureError):
+        model_blocks.raw_ascii((CASES / "model_blocks_truncated_raw.txt").read_text())
+
+
+@pytest.mark.parametrize("name", ["model_blocks_garbled.txt", "model_blocks_short_row.txt"])
+def test_garbled_table_fails(name):
+    with pytest.raises(MeasureError):
+        model_blocks.table(CASES, name, 2)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_blocks.table(tmp_path, "quad.txt", 8)
+
+
+def test_failed_or_missing_comparator_offset_fails():
+    with pytest.raises(KeyError):
+        model_blocks.comparator_offset({"offset_a": 1e-4, "offset_range": 8e-3})
+    with pytest.raises(MeasureError):
+        model_blocks.comparator_offset({"offset_a": 7.999e-3, "offset_b": 1e-4, "offset_range": 8e-3})
+    with pytest.raises(MeasureError):
+        measure.values("offset_a = 1e-4\noffset_b = failed\n")
+
+
+def test_missing_kit_or_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(MeasureError):
+        model_blocks.write_spiceinit(tmp_path)
+    with pytest.raises(MeasureError):
+        model_blocks.run_deck("bank", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")

@@ -86,10 +86,10 @@ The solver settings were compared on the sfdr deck at tt (note on the solver set
 ### Runs by hand
 
 - Crossed corners (`make crossed-corners`, 2026-12-20, on the present cells and extracted core, no cell having changed since, with the function bench of that time): every row of the specification that those benches carry was met at ff_hot_low (ff, 1.08 V, 85 C), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives): held swing 0.9998 to 1.0021 V (then read as the greatest minus the least held window), calibration 7.18 to 7.25 periods, OTA phase margin 83.4 to 87.2 deg, CMFB phase margin 96.6 to 115.9 deg, start-up 6.7 to 17.4 mV. The plan's block rows missed there as at the locked corners: comparator offset sigma 1.29 mV (ff_hot_low) and 1.72 mV (ff_hot_wcs), comparator decision 3.39 ns (ss_cold_bcs), DAC settling 0.67 to 1.49 ns. The thinnest chip-0 margins were at ff_hot_wcs, 35 ps for the join and 82 ps for chip 1.
-- Input common mode, with VCMI following the input (`signoff sim signoff/design.toml function_cm` and `trim_cm` with `--at input_cm=0.30,0.40`, function nominal and trim on mismatch samples 1 and 2, 2026-12-20; at ss_cold with the trim bench still at reltol 1e-3, just before commit 8313f34 moved it to 2e-3, and at ff_hot on 8313f34). Every row was met. Held swing 0.997 V at ss_cold for both levels and 0.992 and 0.993 V at ff_hot for 0.30 and 0.40 V, calibration 7.17 to 7.28 periods. Offset after trim, samples 1 and 2: 0.20 and 0.89 mV at ss_cold and 0.30 V, 0.73 and 1.30 mV at ss_cold and 0.40 V (the level that corner already runs at), 1.98 and 0.16 mV at ff_hot and 0.30 V, 1.40 and 0.75 mV at ff_hot and 0.40 V, against 1.70 and 0.44 mV at ff_hot's own 0.35 V in CI.
-- Band sweep, the sfdr test at seven coherent tones each with its own pattern (`signoff sim signoff/design.toml sfdr_band`, at tt and at ss_cold, 2026-12-20; tones 1, 2 and 4 with `--at tone_index=1,2,4` on commit 8313f34, tones 3, 5, 6 and 7 with `--at tone_index=3,5,6,7` on commit b97b031). Every tone met 48 dB at both corners; SFDR at tt and ss_cold: 74.4 and 57.3 dB at 4.9 MHz, 64.4 and 65.7 dB at 83.0 MHz, 72.5 and 59.3 dB at 161.1 MHz, 65.4 and 56.0 dB at 245.1 MHz, 67.1 and 56.1 dB at 323.2 MHz, 63.6 and 52.0 dB at 401.4 MHz (the bank image at -52.0 dBc leads at ss_cold), 63.5 and 52.4 dB at 497.1 MHz (the third harmonic leads). The carriers of the four tones rerun stood between -1.06 and -0.83 dBFS. An earlier run of 401.4 and 497.1 MHz on 8313f34 had no chopping: the band stimulus held the chips for tones 3, 6 and 7 (note on the band sweep above 400 MHz), which b97b031 mends and a test now guards. About 770 to 1040 CPU s a tone, with 8 runs sharing the 8 cores.
-- Start-up calibration with RST_N released right after the 1 us supply ramp (`signoff sim signoff/design.toml startup_cal_early --corner ff_hot --samples 2`, commit bb8e1ae, 2026-12-20): calibration 7.17 periods, codes 40 and 35, offsets after trim 3.17 and 1.99 mV on mismatch samples 1 and 2 (met), against codes 38 and 35 and 1.70 and 0.44 mV from a settled start in CI.
-- Start-up calibration with the 1 us minimum reset, RST_N released 1 us after the supply ramp (`signoff sim signoff/design.toml startup_cal --corner ff_hot --samples 2`, commit bb8e1ae, 2026-12-20, schematic with the extracted core): calibration 7.17 periods, codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed on mismatch samples 1 and 2 (met, at most 5 mV), about 3470 CPU s a run. At ss_cold (the same command with `--corner ss_cold`, commit b97b031): calibration 7.28 and 7.27 periods, codes 39 and 37, offsets after trim 0.88 and 1.80 mV from 10.70 and 8.86 mV untrimmed (met), about 2000 CPU s a run. These runs cover mismatch samples 1 and 2 only, not the row's 8.
+- Input common mode, with VCMI following the input (`signoff sim hand/design.toml function_cm` and `trim_cm` with `--at input_cm=0.30,0.40`, function nominal and trim on mismatch samples 1 and 2, 2026-12-20; at ss_cold with the trim bench still at reltol 1e-3, just before commit 8313f34 moved it to 2e-3, and at ff_hot on 8313f34). Every row was met. Held swing 0.997 V at ss_cold for both levels and 0.992 and 0.993 V at ff_hot for 0.30 and 0.40 V, calibration 7.17 to 7.28 periods. Offset after trim, samples 1 and 2: 0.20 and 0.89 mV at ss_cold and 0.30 V, 0.73 and 1.30 mV at ss_cold and 0.40 V (the level that corner already runs at), 1.98 and 0.16 mV at ff_hot and 0.30 V, 1.40 and 0.75 mV at ff_hot and 0.40 V, against 1.70 and 0.44 mV at ff_hot's own 0.35 V in CI.
+- Band sweep, the sfdr test at seven coherent tones each with its own pattern (`signoff sim hand/design.toml sfdr_band`, at tt and at ss_cold, 2026-12-20; tones 1, 2 and 4 with `--at tone_index=1,2,4` on commit 8313f34, tones 3, 5, 6 and 7 with `--at tone_index=3,5,6,7` on commit b97b031). Every tone met 48 dB at both corners; SFDR at tt and ss_cold: 74.4 and 57.3 dB at 4.9 MHz, 64.4 and 65.7 dB at 83.0 MHz, 72.5 and 59.3 dB at 161.1 MHz, 65.4 and 56.0 dB at 245.1 MHz, 67.1 and 56.1 dB at 323.2 MHz, 63.6 and 52.0 dB at 401.4 MHz (the bank image at -52.0 dBc leads at ss_cold), 63.5 and 52.4 dB at 497.1 MHz (the third harmonic leads). The carriers of the four tones rerun stood between -1.06 and -0.83 dBFS. An earlier run of 401.4 and 497.1 MHz on 8313f34 had no chopping: the band stimulus held the chips for tones 3, 6 and 7 (note on the band sweep above 400 MHz), which b97b031 mends and a test now guards. About 770 to 1040 CPU s a tone, with 8 runs sharing the 8 cores.
+- Start-up calibration with RST_N released right after the 1 us supply ramp (`signoff sim hand/design.toml startup_cal_early --corner ff_hot --samples 2`, commit bb8e1ae, 2026-12-20): calibration 7.17 periods, codes 40 and 35, offsets after trim 3.17 and 1.99 mV on mismatch samples 1 and 2 (met), against codes 38 and 35 and 1.70 and 0.44 mV from a settled start in CI.
+- Start-up calibration with the 1 us minimum reset, RST_N released 1 us after the supply ramp (`signoff sim hand/design.toml startup_cal --corner ff_hot --samples 2`, commit bb8e1ae, 2026-12-20, schematic with the extracted core): calibration 7.17 periods, codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed on mismatch samples 1 and 2 (met, at most 5 mV), about 3470 CPU s a run. At ss_cold (the same command with `--corner ss_cold`, commit b97b031): calibration 7.28 and 7.27 periods, codes 39 and 37, offsets after trim 0.88 and 1.80 mV from 10.70 and 8.86 mV untrimmed (met), about 2000 CPU s a run. These runs cover mismatch samples 1 and 2 only, not the row's 8.
 - Chip streams after trim (`make trim-chips` at tt, ss_cold and ff_hot, 8 mismatch samples each, commit b97b031 with its two rows added, 2026-12-20): the LFSR windows repeat the CI trim bench's offsets to the last digit, and two windows each of steady chips and of the sfdr pattern at zero input follow. Offset with steady chips 0.43 to 2.68 mV at tt, 0.43 to 1.75 at ss_cold and 0.28 to 4.12 at ff_hot (met); with the sfdr pattern 0.22 to 3.18 mV, 0.46 to 2.46 and 0.28 to 5.28 mV, missed at ff_hot sample 3, the sample that misses in CI with LFSR chips (listed). The quad's charge in operation (LFSR minus steady) read -0.78 to 1.05 mV, and pattern minus steady -0.43 to 1.38 mV, over the three corners. About 330 to 410 CPU s a run.
 - The start-up calibration of the first cut, sample 1 at ff_hot and ss_cold, stored codes 33 and 32 with offsets after trim of 2.32 and 1.18 mV (design review).
 
@@ -105,7 +105,7 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | `make test` | builds, then runs the Python tests of the measurement scripts, of the stimulus generator (its band patterns in ngspice) and of the trim search model |
 | `make signoff` | runs `signoff run` on `signoff/digra.toml` (the channel, every bench at every corner of its rows) and `signoff/core.toml` (the drawn core) side by side, and prints both |
 | `make gds`, `make layout-png` | draws the core into `build/gds/core.gds` and renders `doc/core-layout.png` from it |
-| `make crossed-corners` | runs by hand each block's shortest bench and the function bench at the crossed corners of `signoff/design.toml` |
+| `make crossed-corners` | runs by hand each block's shortest bench and the function bench at the crossed corners of `hand/design.toml` |
 | `make band-sweep` | runs by hand the sfdr test at seven tones from 4.9 to 497.1 MHz at tt and ss_cold (about 13 to 23 CPU minutes a tone) |
 | `make trim-chips CORNER=ff_hot` | runs by hand the trim bench continued with two windows of steady chips and two of the sfdr pattern (8 mismatch samples) |
 | `make input-cm SAMPLES=2` | runs by hand the function bench and the trim bench (mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot |
@@ -123,6 +123,7 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | `benches/` | the ngspice decks that signoff runs; `stimuli/` is written by `tools/stimulus.py` |
 | `digra/` | measurement scripts run after the decks, and the reference model of the trim search |
 | `tools/` | gm/ID tables from the kit (`gmid.py`) and the bench stimuli (`stimulus.py`) |
-| `signoff/` | the two sign-off configurations, the locked limits, the pending list, and `design.toml` for benches run by hand |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `hand/` | `design.toml`, the configuration of the benches and corners run by hand |
 | `tests/` | the Python tests, and under `faults/` the planted faults that signoff applies to a copy |
 | `doc/` | the design review, the notes on design failures and the layout picture |

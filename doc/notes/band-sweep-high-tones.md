@@ -2,7 +2,7 @@
 
 ## Runs
 
-`signoff sim signoff/design.toml sfdr_band --corner tt --at tone_index=1,2,4,6,7` and the same at ss_cold (core extracted, other blocks schematic, commit 8313f34 with the band-sweep row added, 2026-12-20). Tones 3 and 5 (161.1 and 323.2 MHz) were not run, for time.
+`signoff sim hand/design.toml sfdr_band --corner tt --at tone_index=1,2,4,6,7` and the same at ss_cold (core extracted, other blocks schematic, commit 8313f34 with the band-sweep row added, 2026-12-20). Tones 3 and 5 (161.1 and 323.2 MHz) were not run, for time.
 
 ## Failure
 
@@ -22,4 +22,4 @@ The chip stream. In `benches/stimuli/band.inc` the chip source chose its pattern
 
 ## Fix
 
-tools/stimulus.py now weights each pattern source by a 0/1 parameter (`band_on3={tone_index == 3 ? 1 : 0}`) and sums them in the B source. tests/test_stimulus.py runs band.inc in ngspice for each tone_index and fails unless the chip stream equals that tone's pattern; on the old band.inc it fails for 3, 6 and 7. The tones 161.1, 323.2, 401.4 and 497.1 MHz were then run at tt and ss_cold (`signoff sim signoff/design.toml sfdr_band --at tone_index=3,5,6,7`, commit b97b031, 2026-12-20) and all met 48 dB: 72.5 and 59.3 dB, 67.1 and 56.1 dB, 63.6 and 52.0 dB, 63.5 and 52.4 dB (tt and ss_cold), with the in-run fit within 2.1 % of its target at 401.4 and 497.1 MHz. That the fit read right once the chips moved confirms the cause.
+tools/stimulus.py now weights each pattern source by a 0/1 parameter (`band_on3={tone_index == 3 ? 1 : 0}`) and sums them in the B source. tests/test_stimulus.py runs band.inc in ngspice for each tone_index and fails unless the chip stream equals that tone's pattern; on the old band.inc it fails for 3, 6 and 7. The tones 161.1, 323.2, 401.4 and 497.1 MHz were then run at tt and ss_cold (`signoff sim hand/design.toml sfdr_band --at tone_index=3,5,6,7`, commit b97b031, 2026-12-20) and all met 48 dB: 72.5 and 59.3 dB, 67.1 and 56.1 dB, 63.6 and 52.0 dB, 63.5 and 52.4 dB (tt and ss_cold), with the in-run fit within 2.1 % of its target at 401.4 and 497.1 MHz. That the fit read right once the chips moved confirms the cause.
