@@ -75,6 +75,7 @@ class Parameters:
     ota_gain: float
     ota_gain_compression_per_v2: float
     ota_gm_s: float
+    ota_gm_compression_per_v2: float
     memory_fraction: float
     bank_a_gain: float
     bank_b_gain: float
@@ -158,6 +159,7 @@ def linear_except(parameters, keep):
         "chopper": [f"chopper_ron_{kind}_{quad}_{unit}" for quad in QUAD
                     for kind, unit in (("slope", "ohm_per_v"), ("curvature", "ohm_per_v2"))],
         "ota": ["ota_gain_compression_per_v2"],
+        "virtual_ground": ["ota_gm_compression_per_v2"],
         "hold": ["bank_ron_slope_ohm_per_v", "bank_ron_curvature_ohm_per_v2"],
     }
     zeroed = {name: 0.0 for group, names in groups.items() if group != keep for name in names}
@@ -189,18 +191,35 @@ def chopper_side(parameters, side, chip, differential):
 
 
 def ota_gain(parameters, output):
-    """A(vo) = A0 (1 - k vo^2)"""
-    return parameters.ota_gain * np.maximum(1 - parameters.ota_gain_compression_per_v2 * output * output, 1e-6)
+    """vo / vin for an incremental gain of A0 (1 - k vo^2), which is A0 (1 - k vo^2 / 3)"""
+    # The block run fits k to dvo/dvin, while the virtual ground needs the ratio vo/vin, whose cubic term is a
+    # third as large. Taken as the ratio, k put the OTA's third harmonic 9.5 dB too high.
+    return parameters.ota_gain * np.maximum(1 - parameters.ota_gain_compression_per_v2 * output * output / 3, 1e-6)
 
 
-def virtual_ground(parameters, state, gain, source_p, conductance_p, source_n, conductance_n):
-    """vs = vo / A(vo) + 2 I / gm, with vo = x - vs and 2 I = (ip - in) + Ch dx/dt, solved for vs."""
+def pair_compression(parameters, summing):
+    """I / (gm vs) for an incremental gm of gm (1 - k vs^2), which is 1 - k vs^2 / 3"""
+    return np.maximum(1 - parameters.ota_gm_compression_per_v2 * summing * summing / 3, 1e-6)
+
+
+def virtual_ground(parameters, state, gain, source_p, conductance_p, source_n, conductance_n, summing=0.0, steps=2):
+    """c vs = vo / A(vo) + 2 I / gm, with c the pair's compression at vs, vo = x - vs and 2 I = (ip - in) + Ch dx/dt.
+
+    The linear solution is repeated with c taken at the last vs, starting from summing, the previous step's vs. Each
+    repeat leaves about 2 k vs^2 / 3 of the error in c, under 2 % at 20 mV."""
     cf_p, cf_n, ch, gm = parameters.feedback_p_f, parameters.feedback_n_f, parameters.hold_f, parameters.ota_gm_s
     drive = conductance_p * source_p - conductance_n * source_n
     drive_slope = conductance_p * source_p / cf_p - conductance_n * source_n / cf_n
     load = 0.5 * (conductance_p + conductance_n)
     load_slope = 0.5 * (conductance_p / cf_p + conductance_n / cf_n)
-    return (state / gain + (drive + ch * drive_slope) / gm) / (1 + 1 / gain + (load + ch * load_slope) / gm)
+    current = drive + ch * drive_slope
+    current_load = load + ch * load_slope
+    if parameters.ota_gm_compression_per_v2 == 0:
+        steps = 1
+    for _ in range(steps):
+        compression = pair_compression(parameters, summing)
+        summing = (state / gain + current / gm) / (compression + 1 / gain + current_load / gm)
+    return summing
 
 
 def integrator_slope(parameters, summing, source_p, conductance_p, source_n, conductance_n):
@@ -284,7 +303,7 @@ def integrate(parameters, windows, points_per_chip=POINTS_PER_CHIP):
         source_p, conductance_p = chopper_side(parameters, "p", chip, differential)
         source_n, conductance_n = chopper_side(parameters, "n", chip, differential)
         gain = ota_gain(parameters, state - summing)
-        summing = virtual_ground(parameters, state, gain, source_p, conductance_p, source_n, conductance_n)
+        summing = virtual_ground(parameters, state, gain, source_p, conductance_p, source_n, conductance_n, summing)
         return summing, integrator_slope(parameters, summing, source_p, conductance_p, source_n, conductance_n)
 
     state = np.zeros(rows)
@@ -396,8 +415,7 @@ def sfdr_figures(parameters, amplitude, trim_shift, points_per_chip=POINTS_PER_C
     for name, index in measure.spur_bins(carrier, len(record)).items():
         figures[name] = 20 * math.log10(max(float(magnitude[index]), 1e-30) / result["carrier_peak"])
 
-    # The virtual-ground error is linear while gm is a constant, so alone it reaches the floor of the FFT.
-    cases = {"chopper": "chopper", "ota": "ota", "virtual_ground": None, "hold": "hold"}
+    cases = {"chopper": "chopper", "ota": "ota", "virtual_ground": "virtual_ground", "hold": "hold"}
     for name, keep in cases.items():
         alone = measure.sfdr(tone_record(linear_except(parameters, keep), amplitude, trim_shift, points_per_chip),
                              harmonic_bin=third)

@@ -10,16 +10,16 @@ from digra import measure, model_blocks
 from digra.measure import MeasureError
 
 LONG_RUNS = ("quad", "window")
-SHORT_RUNS = ("bank", "ota", "comparator", "noise")
+SHORT_RUNS = ("bank", "ota", "transconductance", "comparator", "noise")
 CONTRACT = (
     "temperature_k", "resistor_p_ohm", "resistor_n_ohm", "feedback_p_f", "feedback_n_f", "hold_f", "integration_s",
     *(f"chopper_ron_q{number}_ohm" for number in range(1, 5)),
     *(f"chopper_ron_slope_q{number}_ohm_per_v" for number in range(1, 5)),
     *(f"chopper_ron_curvature_q{number}_ohm_per_v2" for number in range(1, 5)),
     "chopper_charge_rise_c", "chopper_charge_fall_c", "ota_gain", "ota_gain_compression_per_v2", "ota_gm_s",
-    "memory_fraction", "bank_a_gain", "bank_b_gain", "bank_a_pedestal_v", "bank_b_pedestal_v", "hold_skew_s",
-    "bank_ron_ohm", "bank_ron_slope_ohm_per_v", "bank_ron_curvature_ohm_per_v2", "comparator_offset_v", "dac_step_v",
-    "resistor_ota_noise_v",
+    "ota_gm_compression_per_v2", "memory_fraction", "bank_a_gain", "bank_b_gain", "bank_a_pedestal_v",
+    "bank_b_pedestal_v", "hold_skew_s", "bank_ron_ohm", "bank_ron_slope_ohm_per_v", "bank_ron_curvature_ohm_per_v2",
+    "comparator_offset_v", "dac_step_v", "resistor_ota_noise_v",
 )
 
 
@@ -36,6 +36,7 @@ def block_parameters(folder, logs):
     time_window, window = model_blocks.table(folder, "window.txt", 16)
     time_bank, bank = model_blocks.table(folder, "bank.txt", 5)
     sweep, (output,) = model_blocks.table(folder, "ota.txt", 1)
+    _, (differential, current) = model_blocks.table(folder, "transconductance.txt", 2)
     if not (Path(folder) / "noise.raw").is_file():
         raise MeasureError(f"no {Path(folder) / 'noise.raw'}")
     noise = model_blocks.raw_ascii((Path(folder) / "noise.raw").read_text())
@@ -46,6 +47,8 @@ def block_parameters(folder, logs):
     found.update(model_blocks.bank_parameters(time_bank, bank, values["bank"]["output_cm"]))
     found["ota_gain"], found["ota_gain_compression_per_v2"] = model_blocks.gain_compression(
         sweep, output, model_blocks.FULL_SCALE_OUTPUT)
+    _, found["ota_gm_compression_per_v2"] = model_blocks.transconductance_compression(
+        differential, current, model_blocks.SUMMING_REACH)
     found["comparator_offset_v"] = model_blocks.comparator_offset(values["comparator"])
     found["resistor_ota_noise_v"] = model_blocks.resistor_ota_noise(noise)
     return found
@@ -68,6 +71,7 @@ def main():
         (folder / "parameters.txt").write_text(text)
         print(text, end="")
         print(f"held_gain_blocks = {found['held_gain_blocks']:.6g}")
+        print(f"memory_fraction_zero_windows = {found['memory_fraction_zero_windows']:.6g}")
 
         # MODEL
         try:

@@ -110,6 +110,16 @@ def mean(time, signal, start, end):
     return charge(time, signal, start, end) / (end - start)
 
 
+def held_before_ramp(time, held, end, opening):
+    """A held value that drifts with the next window's ramp, as the line through its samples from 4 to 26 ns after
+    its window's end, taken where the ramp starts (the next window's dump opening)."""
+    if time[0] > end + 4e-9 or time[-1] < end + 26e-9:
+        raise MeasureError(f"the run does not cover {end + 4e-9:.4g} to {end + 26e-9:.4g} s")
+    inside = span(time, end + 4e-9, end + 26e-9)
+    slope, intercept = np.polyfit(time[inside], held[inside], 1)
+    return float(slope * opening + intercept)
+
+
 def crossing(time, signal, level, direction, start, end):
     """The first time in [start, end] at which signal crosses level, rising (direction 1) or falling (-1)."""
     inside = span(time, start, end)
@@ -167,6 +177,14 @@ def memory_fraction(after_plus, after_minus, plus, minus):
     return (after_plus - after_minus) / (plus - minus)
 
 
+def memory_readings(held):
+    """The memory from +FS windows on bank A after +FS and after -FS (8 and 2, after 7 and 1 on bank B), as the
+    function bench reads it, and from zero windows on bank B after +FS and -FS (3 and 5, after 2 and 4 on bank A).
+    Each reading compares windows of one bank, so the banks' gains and pedestals cancel."""
+    return {"memory_fraction": memory_fraction(held[8], held[2], held[7], held[1]),
+            "memory_fraction_zero_windows": memory_fraction(held[3], held[5], held[2], held[4])}
+
+
 def gain_compression(vin, vout, reach):
     """A0 and k of A(vo) = A0 (1 - k vo^2), fitted to dvo/dvin over |vo| <= reach, with a linear term for any
     asymmetry."""
@@ -178,6 +196,24 @@ def gain_compression(vin, vout, reach):
     if np.count_nonzero(inside) < 5 or vout[inside].min() > -reach / 2 or vout[inside].max() < reach / 2:
         raise MeasureError(f"the output does not span +-{reach} V within the sweep")
     quadratic, linear, constant = np.polyfit(vout[inside], gain[inside], 2)
+    return float(constant), float(-quadratic / constant)
+
+
+def transconductance_compression(vin, current, reach):
+    """gm and k of gm(v) = gm (1 - k v^2), fitted to dI/dv over |v| <= reach, with a linear term for any
+    asymmetry. The returned gm keeps the sign of the current."""
+    vin, current = np.asarray(vin, float), np.asarray(current, float)
+    if len(vin) < 5 or len(vin) != len(current) or np.any(np.diff(vin) <= 0):
+        raise MeasureError("the sweep needs five or more rising input points, each with a current")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("the sweep holds a current that is not finite")
+    inside = np.abs(vin) <= reach
+    if np.count_nonzero(inside) < 5 or vin[inside].min() > -reach / 2 or vin[inside].max() < reach / 2:
+        raise MeasureError(f"the input does not span +-{reach} V")
+    gm = np.gradient(current, vin)
+    quadratic, linear, constant = np.polyfit(vin[inside], gm[inside], 2)
+    if constant == 0:
+        raise MeasureError("the OTA has no transconductance at zero input")
     return float(constant), float(-quadratic / constant)
 
 
@@ -235,10 +271,13 @@ QUAD_EDGES = (4e-9, 7e-9, 10e-9, 13e-9)  # rise, fall, rise, fall in window 2, e
 QUAD_EDGE_SPAN = 3e-9
 SETTLED = 1.5e-9  # each DC level is averaged over its last 1.5 ns, less 0.1 ns before the next step
 WINDOW_CODE_STEPS = 16  # window 6 holds code 48 against 32
-WINDOWS = 7
+WINDOWS = 9
 BANK_FIRST, BANK_STEP, BANK_LEVELS = 2e-9, 3e-9, 5
 BANK_HOLD = 17.5e-9
 FULL_SCALE_OUTPUT = 0.5  # differential OTA output over which the gain is fitted, 25 % beyond full scale
+# The held OTA's output current clips near 30 mV of differential input (0.36 mA at tt), so gm is fitted only to
+# just beyond the 13 to 17 mV that the summing nodes reach in the function and sfdr benches.
+SUMMING_REACH = 20e-3
 
 
 def level_means(time, signals, first, step, count, offset=0.0):
@@ -277,8 +316,8 @@ def quad_parameters(time, columns):
 def window_parameters(time, columns, level):
     """Held gain, banks, memory, DAC step, integration time, hold skew, summing nodes and R and Cf in the circuit.
 
-    Windows 0 to 6 carry 0 -FS +FS 0 -FS 0 0; even windows end on bank A, odd ones on bank B, and window 6 holds
-    16 code steps more than the others. Window 0, the first after the operating point, is not read.
+    Windows 0 to 8 carry 0 -FS +FS 0 -FS 0 0 +FS +FS; even windows end on bank A, odd ones on bank B, and window 6
+    holds 16 code steps more than the others. Window 0, the first after the operating point, is not read.
     """
     held_a, held_b, out_diff, sum_diff, outp, outn, sp, sn, xp, xn, current_p, current_n, gate_a, gate_b, dump_gate, \
         dump_level = columns
@@ -293,9 +332,14 @@ def window_parameters(time, columns, level):
         opens[window] = crossing(time, dump_gate, 0.5, -1, end - WINDOW, end - WINDOW + 4e-9)
         output[window] = float(np.interp(holds[window], time, out_diff))
         held[window] = mean(time, held_a if window % 2 == 0 else held_b, end + 20e-9, end + 26e-9)
+
+    # A held bank follows the other bank's ramp by about 0.4 mV over 16 ns. Windows 2 and 4 are read while zero
+    # windows follow, but window 7 ramps while window 6 is read, which raised bank A's pedestal by 0.17 mV and moved
+    # the model's SFDR by 4 dB at tt. Window 6 is therefore read where window 7's ramp starts.
+    held[6] = held_before_ramp(time, held_a, T0 + 7 * WINDOW, opens[7])
     found = {
         "held_gain_blocks": (held[2] - held[4]) / (2 * level),
-        "memory_fraction": memory_fraction(held[3], held[5], held[2], held[4]),
+        **memory_readings(held),
         "integration_s": holds[2] - opens[2],
         "hold_skew_s": (holds[3] - edges[3]) - (holds[2] - edges[2]),
     }

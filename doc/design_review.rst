@@ -26,7 +26,7 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - With loose comparator and logic targets the trim code can change after the DAC current starts at chip 16, so a bit is decided on a mixed window and the search ends 6.4 mV off.
      - serious
      - One closed budget from the hold edge: strobe 0.3 ns, decision 3 ns, READY delay 0.8 ns, code 4 ns, DAC buffers 0.5 ns, at least 5 ns of margin to GATE.
-     - ``trim`` prints ``trim_margin_ns`` from the last change at the DAC input inverters to GATE rising. The flow constraint of 4 ns is *to come* with the logic flow.
+     - ``trim`` prints ``trim_margin_ns`` from the last change at the DAC input inverters to GATE rising. ``logic_flow`` takes trim_sar through the kit's stock flow with TRIM, CAL and DONE required 4 ns after READY at a 5 % derate. Its slack on that path was 3.10 ns at the slow corner and 3.61 ns at the fast one (``signoff sim signoff/digra.toml logic_flow``, commit 72464e8, 2026-12-21).
    * - R4
      - Shorting INP to INN during calibration leaves Ron/(Ron + 100 ohm) of a live carrier in the trim, up to ten steps off.
      - serious
@@ -36,12 +36,12 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - An asynchronous RST_N release can make the first decision on a live window, or release the pointer and code flops on different edges.
      - serious
      - Reset asserts asynchronously and releases through a flop on DUMP and a flop on GATE, so the search starts at chip 16 and the first decided window was integrated wholly in reset.
-     - ``function`` releases RST_N 0.5 ns after a DUMP edge, the slowest case, and prints ``cal_periods``. The reset-pulse and release-sweep cases are *to come* in the logic bench and the trim bench.
+     - ``function`` releases RST_N 0.5 ns after a DUMP edge, the slowest case, and prints ``cal_periods``. ``logic_rtl`` runs the RTL against the reference model of the search with a behavioural comparator, the release of RST_N swept every 0.25 ns across a window, and an 8 ns RST_N pulse at chip 18 in six windows of the search and two after DONE: 394 cases, no failure, DONE 6.13 to 7.12 periods after the release (commit 72464e8, 2026-12-21). The same cases on the transistor trim bench are not built and stay in the pending list.
    * - R6
      - READY and the decision leave the same regenerating edge one gate apart, so the routed logic can capture the previous decision.
      - serious
      - DEC comes from the SR latch and READY follows through at least 0.8 ns of delay. The flow constrains DEC as arriving before READY.
-     - ``trim`` prints ``dec_ready_lead_ns``. The gate-level run of the routed logic is *to come*.
+     - ``trim`` prints ``dec_ready_lead_ns``. ``logic_flow`` constrains DEC to change at least 0.8 ns before READY (setup slack 0.32 ns at the slow corner) and reruns the logic testbench on the routed netlist with the slow corner's SDF: no failure in 43 cases with DEC 0.8 ns ahead of READY, and every case failing (1624 failures in all) with DEC changing 0, 0.1, 0.2 or 0.3 ns after READY (commit 72464e8, 2026-12-21). The rows ``logic_gate_level`` and ``logic_late_decision`` hold both.
    * - R7
      - A plain search ends up to one step from zero. At ff_hot this breaks the 5 mV offset limit, and the untrimmed offset is (G + 1 + Cp/Cf) times the OTA offset, not G times.
      - serious
@@ -51,7 +51,7 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - Third-order terms of the chopper, the OTA and the banks fall in the same bin and add in amplitude, failing 48 dB.
      - serious
      - Budgets of -66 dBc (chopper), -60 dBc (integrator) and -60 dBc (banks), -52 dBc in sum.
-     - ``sfdr`` prints ``bin15_dbc`` and ``bin15_phase_deg``. The model's per-term phasors are *to come*.
+     - ``sfdr`` prints ``h3_dbc`` and ``h3_phase_deg``. The ``model`` bench prints the bin-15 phasor of each nonlinearity alone (``h3_chopper``, ``h3_ota``, ``h3_virtual_ground``, ``h3_hold``) and all together, in dBc and degrees.
    * - R9
      - The CPU time of a sign-off run was not counted and exceeded what 8 cores give in 30 minutes.
      - moderate
@@ -71,7 +71,7 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - A 500 MHz cosine aligned to the chip edges integrates to zero in every chip, so one model column is blind and a band-edge carrier can vanish.
      - serious
      - Four of the eight model paths run their chip and window clocks half a chip late, and the model's frames always include 500 MHz carriers in each quadrature.
-     - *to come* with the model.
+     - The ``model`` bench's paths 4 to 7 run half a chip late, and its 20 frames hold 500 MHz carriers in each quadrature. ``tests/test_model.py`` checks that a 500 MHz cosine integrates to zero on the on-time paths and not on the late ones.
    * - S4
      - The OTA headroom was budgeted at 0.35 V input common mode, but the port allows 0.40 V, which leaves the PMOS tail source 0.08 to 0.13 V at ss_cold.
      - serious
@@ -81,7 +81,7 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - Calibration can run before the common-mode loop has settled after power-up, and stores a wrong code.
      - serious
      - RST_N must stay low, with all clocks running, until at least 1 us after the supply is in range.
-     - ``startup_cal`` (``make startup-cal``, run by hand, not in CI) ramps the supply over 1 us with the clocks running and releases RST_N 1 us after the ramp. In the first cut, with mismatch sample 1, the search stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold against a settled start's 31 (offsets after trim 2.32 and 1.18 mV). On the revised design, ``startup_cal_early`` releases RST_N right after the ramp: codes 40 and 35, offsets after trim 3.17 and 1.99 mV at ff_hot, samples 1 and 2 (README). With the 1 us minimum reset on the revised design (``make startup-cal``, ff_hot, samples 1 and 2): codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed, and at ss_cold codes 39 and 37, offsets 0.88 and 1.80 mV from 10.70 and 8.86 mV (README). The datasheet that states the reset time is *to come*.
+     - ``startup_cal`` (``make startup-cal``, run by hand, not in CI) ramps the supply over 1 us with the clocks running and releases RST_N 1 us after the ramp. In the first cut, with mismatch sample 1, the search stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold against a settled start's 31 (offsets after trim 2.32 and 1.18 mV). On the revised design, ``startup_cal_early`` releases RST_N right after the ramp: codes 40 and 35, offsets after trim 3.17 and 1.99 mV at ff_hot, samples 1 and 2 (README). With the 1 us minimum reset on the revised design (``make startup-cal``, ff_hot, samples 1 and 2): codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed, and at ss_cold codes 39 and 37, offsets 0.88 and 1.80 mV from 10.70 and 8.86 mV (README). The datasheet states the reset time.
 
 Review of the first cut
 -----------------------

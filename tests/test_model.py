@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from digra import model
+from digra import model, model_bench
 from digra.channel import CHIP_S, WINDOW_CHIPS
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -51,7 +51,11 @@ def test_each_path_has_its_own_segment():
 def test_parameters_round_trip():
     parameters = typical()
     assert model.Parameters.from_text(parameters.to_text()) == parameters
-    assert len(model.Parameters.names()) == 36
+    assert len(model.Parameters.names()) == 37
+
+
+def test_the_model_bench_measures_every_parameter():
+    assert list(model_bench.CONTRACT) == model.Parameters.names()
 
 
 @pytest.mark.parametrize("change, message", [
@@ -178,9 +182,64 @@ def test_trim_leaves_at_most_half_a_step_and_the_comparator_offset():
         assert result.residual == pytest.approx(pedestal + shift, abs=1e-15)
 
 
+# OTA AND VIRTUAL GROUND
+def test_ota_gain_is_the_ratio_of_the_incremental_gain():
+    # vin(vo) = vo / A(vo), so dvo/dvin must come back as A0 (1 - k vo^2), not A0 (1 - 3 k vo^2)
+    parameters = ideal(ota_gain=600.0, ota_gain_compression_per_v2=0.1)
+    output = np.array([0.4 - 1e-5, 0.4 + 1e-5])
+    vin = output / model.ota_gain(parameters, output)
+    incremental = (output[1] - output[0]) / (vin[1] - vin[0])
+    assert incremental == pytest.approx(600.0 * (1 - 0.1 * 0.16), rel=5e-4)
+
+
+def test_pair_compression_is_a_third_of_the_gm_drop():
+    parameters = ideal(ota_gm_compression_per_v2=90.0)
+    assert model.pair_compression(parameters, np.array([0.02, -0.02])) == pytest.approx([0.988, 0.988], rel=1e-12)
+
+
+def summing_node(parameters, differential=0.1):
+    chip = np.array([1.0])
+    source_p, conductance_p = model.chopper_side(parameters, "p", chip, np.array([differential]))
+    source_n, conductance_n = model.chopper_side(parameters, "n", chip, np.array([differential]))
+    return model.virtual_ground(parameters, np.zeros(1), parameters.ota_gain, source_p, conductance_p, source_n,
+                                conductance_n)[0]
+
+
+@pytest.mark.parametrize("compression", [80.0, -80.0])
+def test_virtual_ground_solves_the_compressed_pair(compression):
+    # no bank load and no OTA gain term: vs (1 + 1/(R gm) - k vs^2 / 3) = vd / (R gm)
+    parameters = ideal(ota_gm_s=1.5e-3, hold_f=1e-21, ota_gm_compression_per_v2=compression)
+    load = 1 / (parameters.resistor_p_ohm * parameters.ota_gm_s)
+    roots = np.roots([-compression / 3, 0.0, 1 + load, -0.1 * load])
+    exact = min(roots.real[np.abs(roots.imag) < 1e-12], key=abs)
+    linear = summing_node(dataclasses.replace(parameters, ota_gm_compression_per_v2=0.0))
+    assert linear == pytest.approx(0.1 * load / (1 + load), rel=1e-9)
+    assert abs(exact - linear) > 1e-3 * abs(linear)
+    assert summing_node(parameters) == pytest.approx(exact, abs=0.05 * abs(exact - linear))
+
+
+def test_virtual_ground_alone_raises_the_third_harmonic_by_6_db_when_doubled():
+    # small enough that the fifth-order term of the pair stays below 0.1 dB at the 34 mV that vs reaches here
+    parameters = dataclasses.replace(model.linear_except(typical(), "virtual_ground"), ota_gm_compression_per_v2=5.0)
+    amplitude = model.tone_amplitude(parameters, 0.0, FAST)
+    once = model.sfdr_figures(parameters, amplitude, 0.0, FAST)
+    doubled = dataclasses.replace(parameters, ota_gm_compression_per_v2=2 * parameters.ota_gm_compression_per_v2)
+    twice = model.sfdr_figures(doubled, amplitude, 0.0, FAST)
+    assert twice["h3_virtual_ground_dbc"] - once["h3_virtual_ground_dbc"] == pytest.approx(20 * math.log10(2), abs=0.1)
+    assert once["h3_ota_dbc"] < -200 and once["h3_chopper_dbc"] < -200
+    swapped = dataclasses.replace(parameters, ota_gm_compression_per_v2=-parameters.ota_gm_compression_per_v2)
+    turn = (once["h3_virtual_ground_deg"] - model.sfdr_figures(swapped, amplitude, 0.0, FAST)["h3_virtual_ground_deg"]) % 360
+    assert turn == pytest.approx(180, abs=5)
+
+
+def test_linear_parameters_leave_the_pair_linear():
+    assert model.linear_except(typical(), None).ota_gm_compression_per_v2 == 0
+    assert model.linear_except(typical(), "virtual_ground").ota_gm_compression_per_v2 == 74
+
+
 # SFDR TEST
 def test_ota_compression_alone_raises_the_third_harmonic_by_6_db_when_doubled():
-    # small enough that the vo^5 term of 1 / (1 - k vo^2) stays below 0.1 dB
+    # small enough that the vo^5 term of 1 / (1 - k vo^2 / 3) stays below 0.1 dB
     parameters = dataclasses.replace(model.linear_except(typical(), "ota"), ota_gain_compression_per_v2=0.02)
     amplitude = model.tone_amplitude(parameters, 0.0, FAST)
     once = model.sfdr_figures(parameters, amplitude, 0.0, FAST)["h3_ota_dbc"]

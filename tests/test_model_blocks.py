@@ -108,6 +108,42 @@ def test_memory_fraction_in_both_orders():
         model_blocks.memory_fraction(1e-3, 0, 0.2, 0.2)
 
 
+def window_sequence(memory_full_scale, memory_zero, gains=(1.0, 1.003), pedestals=(0.4e-3, -0.3e-3)):
+    """Held windows 0 -FS +FS 0 -FS 0 code +FS +FS through bank gains and pedestals, with a memory that depends on
+    the window's own level."""
+    raw = [0.0, -0.36, 0.36, 0.0, -0.36, 0.0, 0.03, 0.36, 0.36]
+    held = {}
+    previous = 0.0
+    for window, value in enumerate(raw):
+        bank = window % 2
+        fraction = memory_full_scale if abs(value) > 0.1 else memory_zero
+        held[window] = gains[bank] * value + pedestals[bank] + fraction * previous
+        previous = held[window]
+    return held
+
+
+@pytest.mark.parametrize("full_scale, zero", [(3.6e-3, 0.16e-3), (0.16e-3, 3.6e-3)])
+def test_memory_readings_keep_the_banks_apart(full_scale, zero):
+    readings = model_blocks.memory_readings(window_sequence(full_scale, zero))
+    assert readings["memory_fraction"] == pytest.approx(full_scale, rel=1e-9)
+    assert readings["memory_fraction_zero_windows"] == pytest.approx(zero, rel=1e-9)
+    # read across the banks, as the function bench does, the 0.3 % gain difference would dominate
+    held = window_sequence(full_scale, zero)
+    across = (held[8] - held[1]) / (held[7] - held[2] + 1e-30)
+    assert abs(across) > 0.1
+
+
+def test_memory_readings_need_every_window():
+    held = window_sequence(1e-3, 1e-3)
+    del held[7]
+    with pytest.raises(KeyError):
+        model_blocks.memory_readings(held)
+    held = window_sequence(1e-3, 1e-3)
+    held[7] = held[1]
+    with pytest.raises(MeasureError):
+        model_blocks.memory_readings(held)
+
+
 def test_bank_gain_and_pedestal_in_both_orders():
     output = [0.41, -0.39, 0.012]
     held = [0.985 * value - 2.5e-3 for value in output]
@@ -115,6 +151,18 @@ def test_bank_gain_and_pedestal_in_both_orders():
     assert model_blocks.line(output[::-1], held[::-1]) == pytest.approx((0.985, -2.5e-3), rel=1e-9)
     with pytest.raises(MeasureError):
         model_blocks.line([0.1, 0.1], [0.2, 0.3])
+
+
+@pytest.mark.parametrize("rate", [25e3, -25e3])
+def test_held_value_before_the_next_ramp(rate):
+    # 18.46 mV held, drifting at 25 uV/ns in either sense once the next window's dump opens 1.5 ns after the end
+    time = np.arange(0, 40e-9, 50e-12)
+    end, opening = 5e-9, 6.5e-9
+    held = 18.46e-3 + rate * np.maximum(time - opening, 0)
+    assert model_blocks.held_before_ramp(time, held, end, opening) == pytest.approx(18.46e-3, abs=1e-9)
+    assert abs(model_blocks.mean(time, held, end + 20e-9, end + 26e-9) - 18.46e-3) > 0.4e-3
+    with pytest.raises(MeasureError):
+        model_blocks.held_before_ramp(time[:200], held[:200], end, opening)
 
 
 def test_crossing_takes_the_asked_direction():
@@ -138,6 +186,51 @@ def test_gain_compression_needs_the_output_span():
     vin = np.linspace(-4e-3, 4e-3, 801)
     with pytest.raises(MeasureError):
         model_blocks.gain_compression(vin, 20 * vin, 0.5)
+
+
+# OTA TRANSCONDUCTANCE
+def pair_current(vin, gm=-12.5e-3, compression=74.0, asymmetry=0.4):
+    """I with dI/dv = gm (1 + asymmetry v - compression v^2) and an offset current"""
+    return 2e-6 + gm * (vin + asymmetry * vin ** 2 / 2 - compression * vin ** 3 / 3)
+
+
+def test_transconductance_compression_of_a_known_curve():
+    vin = np.linspace(-40e-3, 40e-3, 161)
+    gm, compression = model_blocks.transconductance_compression(vin, pair_current(vin), 20e-3)
+    assert gm == pytest.approx(-12.5e-3, rel=1e-4)
+    assert compression == pytest.approx(74.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("compression", [148.0, -74.0])
+def test_transconductance_compression_follows_a_doubled_or_swapped_term(compression):
+    vin = np.linspace(-40e-3, 40e-3, 161)
+    _, found = model_blocks.transconductance_compression(vin, pair_current(vin, compression=compression), 20e-3)
+    assert found == pytest.approx(compression, rel=1e-3)
+
+
+def test_transconductance_compression_of_a_tanh_pair():
+    # tanh(v / V) has gm (1 - v^2 / V^2 + 2 v^4 / 3 V^4), and the quartic term lowers the fit by about 2 %
+    scale = 0.1
+    vin = np.linspace(-40e-3, 40e-3, 321)
+    _, compression = model_blocks.transconductance_compression(vin, 0.36e-3 * np.tanh(vin / scale), 20e-3)
+    assert compression == pytest.approx(0.98 / scale ** 2, rel=0.01)
+
+
+@pytest.mark.parametrize("vin, current", [
+    (np.linspace(-40e-3, 40e-3, 161), np.where(np.arange(161) == 80, np.nan, pair_current(np.linspace(-40e-3, 40e-3, 161)))),
+    (np.linspace(40e-3, -40e-3, 161), pair_current(np.linspace(40e-3, -40e-3, 161))),
+    (np.linspace(-8e-3, 8e-3, 161), pair_current(np.linspace(-8e-3, 8e-3, 161))),
+    (np.linspace(-40e-3, 40e-3, 161), pair_current(np.linspace(-40e-3, 40e-3, 160))),
+    (np.linspace(-40e-3, 40e-3, 161), np.zeros(161)),
+])
+def test_transconductance_compression_refuses_a_broken_sweep(vin, current):
+    with pytest.raises(MeasureError):
+        model_blocks.transconductance_compression(vin, current, 20e-3)
+
+
+def test_garbled_transconductance_table_fails():
+    with pytest.raises(MeasureError):
+        model_blocks.table(CASES, "model_blocks_transconductance_garbled.txt", 2)
 
 
 # NOISE

@@ -7,6 +7,8 @@ logic=$root/benches/logic
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 export PYTHONDONTWRITEBYTECODE=1
+# Yosys's abc can hang when TERM is unset or dumb and TMPDIR is long, as it may be under CI.
+export TMPDIR=/tmp
 mkdir -p "$out"
 cd "$out"
 

@@ -30,13 +30,17 @@ xcopy_n copy_xn copy_mn 0 rppd w={rin_w} l={rin_l} b=0 m=1
 vcopy_n copy_mn copy_sn 0
 
 * INPUT
-* Windows 0 to 6 carry 0 -FS +FS 0 -FS 0 0, full scale at the typical held gain of 3.9, chips steady at +1.
-* Even windows end on bank A and odd windows on bank B. Window 6 holds code 48.
+* Windows 0 to 8 carry 0 -FS +FS 0 -FS 0 0 +FS +FS, full scale at the typical held gain of 3.9, chips steady at +1.
+* Even windows end on bank A and odd windows on bank B. Window 6 holds code 48. Windows 2 and 8 are +FS on bank A
+* after -FS and after +FS, for the memory as the function bench reads it, without the banks' gain difference.
+* The input of window 7 rises 1 ns late, after the hold of window 6 and before the dump opens. A step at the hold
+* moved the DAC step read from window 6 by 5 % at ss_cold.
 .param level={0.4/3.9}
 vdiff vdiff 0 pwl(0 0
 + {t0+window-50p} 0 {t0+window} {-level} {t0+2*window-50p} {-level} {t0+2*window} {level}
 + {t0+3*window-50p} {level} {t0+3*window} 0
-+ {t0+4*window-50p} 0 {t0+4*window} {-level} {t0+5*window-50p} {-level} {t0+5*window} 0)
++ {t0+4*window-50p} 0 {t0+4*window} {-level} {t0+5*window-50p} {-level} {t0+5*window} 0
++ {t0+7*window+1n-50p} 0 {t0+7*window+1n} {level} {t0+9*window-50p} {level} {t0+9*window} 0)
 blevel level 0 v={level}
 vchip_logic chip_logic 0 pwl(0 0 {t0-1n-25p} 0 {t0-1n+25p} 1)
 
@@ -44,7 +48,7 @@ vchip_logic chip_logic 0 pwl(0 0 {t0-1n-25p} 0 {t0-1n+25p} 1)
 set num_threads=1
 save v(vdd) v(level) v(vdiff) v(dump) v(held_a) v(held_b) v(out_diff) v(sum_diff) v(xdut.outp) v(xdut.outn) v(xdut.sp)
 + v(xdut.sn) v(xdut.xp) v(xdut.xn) v(xdut.gap) v(xdut.gbp) v(xdut.dmp) i(vcopy_p) i(vcopy_n)
-tran 50p 251n
+tran 50p 317n
 let bank_a_gate = v(xdut.gap) - v(xdut.outp)
 let bank_b_gate = v(xdut.gbp) - v(xdut.outp)
 let dump_gate = v(xdut.dmp) - v(xdut.sp)

@@ -97,18 +97,21 @@ Every miss, with its figure, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-The project needs the `signoff` command installed on this machine, ngspice 45 with Verilator for `d_cosim`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+The project needs the `signoff` command installed on this machine, ngspice 45 with Verilator for `d_cosim`, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make typical` | builds the gm/ID tables, the trim logic and the core's GDS, then runs the whole channel at typical (the `function` bench) |
-| `make test` | builds, then runs the Python tests of the measurement scripts, of the stimulus generator (its band patterns in ngspice) and of the trim search model |
+| `make test` | builds, then runs the Python tests of the measurement scripts, the stimulus generator (its band patterns in ngspice), the trim search model, the channel model and its block-run parsers, the logic benches' scripts and the datasheet plots |
 | `make signoff` | runs `signoff run` on `signoff/digra.toml` (the channel, every bench at every corner of its rows) and `signoff/core.toml` (the drawn core) side by side, and prints both |
 | `make gds`, `make layout-png` | draws the core into `build/gds/core.gds` and renders `doc/core-layout.png` from it |
 | `make crossed-corners` | runs by hand each block's shortest bench and the function bench at the crossed corners of `hand/design.toml` |
 | `make band-sweep` | runs by hand the sfdr test at seven tones from 4.9 to 497.1 MHz at tt and ss_cold (about 13 to 23 CPU minutes a tone) |
 | `make trim-chips CORNER=ff_hot` | runs by hand the trim bench continued with two windows of steady chips and two of the sfdr pattern (8 mismatch samples) |
 | `make input-cm SAMPLES=2` | runs by hand the function bench and the trim bench (mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot |
+| `make model-sweep PARAMETERS=file` | runs the channel model on a parameter file that the `model` bench wrote, for SNDR against 1 to 8 carriers and single carriers from 50 to 450 MHz (about 4 CPU minutes) |
+| `make power-blocks` | runs by hand the power deck with an ammeter in each block's supply, at tt |
+| `make plots RUN=clone` | draws the datasheet's plots from a CI run's folder, the power-blocks run and the model sweep |
 | `make startup-cal CORNER=ff_hot` | runs by hand a calibration from a supply ramp with the 1 us minimum reset, and one with RST_N released right after the ramp (two mismatch samples each, about 35 to 60 CPU minutes a run) |
 
 `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `make signoff`.
@@ -120,10 +123,10 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | `cells/` | one SPICE subcircuit per block; `digra.spice` is the channel top and `integrator.spice` the level above the OTA |
 | `layout/` | the gdstk script that draws the core, and the script that renders its picture |
 | `rtl/`, `cosim/` | the trim search in SystemVerilog, its `d_cosim` wrapper and bridges |
-| `benches/` | the ngspice decks that signoff runs; `stimuli/` is written by `tools/stimulus.py` |
-| `digra/` | measurement scripts run after the decks, and the reference model of the trim search |
-| `tools/` | gm/ID tables from the kit (`gmid.py`) and the bench stimuli (`stimulus.py`) |
+| `benches/` | the ngspice decks that signoff runs; `stimuli/` is written by `tools/stimulus.py`, `model/` holds the channel model's block runs and `logic/` the trim logic's testbench, flow settings and scripts |
+| `digra/` | measurement scripts run after the decks, the reference model of the trim search, the channel model (`model.py`) and the `model` bench that measures its parameters |
+| `tools/` | gm/ID tables from the kit (`gmid.py`), the bench stimuli (`stimulus.py`), the power-by-block deck (`power_blocks.py`) and the datasheet's plots (`datasheet_plots.py`) |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `hand/` | `design.toml`, the configuration of the benches and corners run by hand |
 | `tests/` | the Python tests, and under `faults/` the planted faults that signoff applies to a copy |
-| `doc/` | the design review, the notes on design failures and the layout picture |
+| `doc/` | the datasheet, the design review, the notes on design failures, the layout picture and, under `plots/`, the datasheet's plots |
