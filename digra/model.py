@@ -72,6 +72,12 @@ class Parameters:
     chopper_ron_curvature_q4_ohm_per_v2: float
     chopper_charge_rise_c: float
     chopper_charge_fall_c: float
+    chopper_charge_rise_slope_c_per_v: float
+    chopper_charge_rise_curvature_c_per_v2: float
+    chopper_charge_rise_cubic_c_per_v3: float
+    chopper_charge_fall_slope_c_per_v: float
+    chopper_charge_fall_curvature_c_per_v2: float
+    chopper_charge_fall_cubic_c_per_v3: float
     ota_gain: float
     ota_gain_compression_per_v2: float
     ota_gm_s: float
@@ -161,6 +167,8 @@ def linear_except(parameters, keep):
         "ota": ["ota_gain_compression_per_v2"],
         "virtual_ground": ["ota_gm_compression_per_v2"],
         "hold": ["bank_ron_slope_ohm_per_v", "bank_ron_curvature_ohm_per_v2"],
+        "charge": [f"chopper_charge_{kind}_{term}" for kind in ("rise", "fall")
+                   for term in ("curvature_c_per_v2", "cubic_c_per_v3")],
     }
     zeroed = {name: 0.0 for group, names in groups.items() if group != keep for name in names}
     return dataclasses.replace(parameters, **zeroed)
@@ -229,10 +237,17 @@ def integrator_slope(parameters, summing, source_p, conductance_p, source_n, con
     return current_p / parameters.feedback_p_f - current_n / parameters.feedback_n_f
 
 
-def chip_charge(parameters, previous, chip):
-    """Q = q_rise at a -1 to +1 edge, q_fall at +1 to -1, delivered as SP minus SN; dx = Q/2 (1/Cf_p + 1/Cf_n)"""
-    charge = np.where((previous < 0) & (chip > 0), parameters.chopper_charge_rise_c,
-                      np.where((previous > 0) & (chip < 0), parameters.chopper_charge_fall_c, 0.0))
+def chip_charge(parameters, previous, chip, differential):
+    """Q = q_rise(vd) at a -1 to +1 edge, q_fall(vd) at +1 to -1, delivered as SP minus SN, with
+    q(v) = q0 + q1 v + q2 v^2 + q3 v^3 at the differential input of the edge; dx = Q/2 (1/Cf_p + 1/Cf_n)"""
+    def polynomial(kind):
+        name = f"chopper_charge_{kind}"
+        terms = (getattr(parameters, f"{name}_c"), getattr(parameters, f"{name}_slope_c_per_v"),
+                 getattr(parameters, f"{name}_curvature_c_per_v2"), getattr(parameters, f"{name}_cubic_c_per_v3"))
+        return terms[0] + differential * (terms[1] + differential * (terms[2] + differential * terms[3]))
+
+    charge = np.where((previous < 0) & (chip > 0), polynomial("rise"),
+                      np.where((previous > 0) & (chip < 0), polynomial("fall"), 0.0))
     return 0.5 * charge * (1 / parameters.feedback_p_f + 1 / parameters.feedback_n_f)
 
 
@@ -295,11 +310,14 @@ def integrate(parameters, windows, points_per_chip=POINTS_PER_CHIP):
     rows = len(windows.start)
     omega = 2 * np.pi * windows.frequency
 
-    def terms(moment, chip, state, summing, span=0.0):
+    def input_at(moment, span=0.0):
         # each carrier averaged over the span it stands for, so the linear part is exact on any grid
         phase = omega * (windows.start + moment)[:, None]
         average = np.sinc(windows.frequency * np.asarray(span).reshape(-1, 1))
-        differential = np.sum(average * (windows.cosine * np.cos(phase) + windows.sine * np.sin(phase)), axis=1)
+        return np.sum(average * (windows.cosine * np.cos(phase) + windows.sine * np.sin(phase)), axis=1)
+
+    def terms(moment, chip, state, summing, span=0.0):
+        differential = input_at(moment, span)
         source_p, conductance_p = chopper_side(parameters, "p", chip, differential)
         source_n, conductance_n = chopper_side(parameters, "n", chip, differential)
         gain = ota_gain(parameters, state - summing)
@@ -313,7 +331,7 @@ def integrate(parameters, windows, points_per_chip=POINTS_PER_CHIP):
         chip_index = min(index // points_per_chip, WINDOW_CHIPS - 1)
         chip = windows.chips[:, chip_index]
         if index % points_per_chip == 0 and 0 < index // points_per_chip < WINDOW_CHIPS and low >= opening - step / 2:
-            state += chip_charge(parameters, windows.chips[:, chip_index - 1], chip)
+            state += chip_charge(parameters, windows.chips[:, chip_index - 1], chip, input_at(low))
         begin = max(low, opening)
         end = np.minimum(low + step, closing)
         span = np.clip(end - begin, 0, step)
@@ -415,7 +433,8 @@ def sfdr_figures(parameters, amplitude, trim_shift, points_per_chip=POINTS_PER_C
     for name, index in measure.spur_bins(carrier, len(record)).items():
         figures[name] = 20 * math.log10(max(float(magnitude[index]), 1e-30) / result["carrier_peak"])
 
-    cases = {"chopper": "chopper", "ota": "ota", "virtual_ground": "virtual_ground", "hold": "hold"}
+    cases = {"chopper": "chopper", "ota": "ota", "virtual_ground": "virtual_ground", "hold": "hold",
+             "charge": "charge"}
     for name, keep in cases.items():
         alone = measure.sfdr(tone_record(linear_except(parameters, keep), amplitude, trim_shift, points_per_chip),
                              harmonic_bin=third)

@@ -16,7 +16,10 @@ CONTRACT = (
     *(f"chopper_ron_q{number}_ohm" for number in range(1, 5)),
     *(f"chopper_ron_slope_q{number}_ohm_per_v" for number in range(1, 5)),
     *(f"chopper_ron_curvature_q{number}_ohm_per_v2" for number in range(1, 5)),
-    "chopper_charge_rise_c", "chopper_charge_fall_c", "ota_gain", "ota_gain_compression_per_v2", "ota_gm_s",
+    "chopper_charge_rise_c", "chopper_charge_fall_c",
+    *(f"chopper_charge_{kind}_{term}" for kind in ("rise", "fall")
+      for term in ("slope_c_per_v", "curvature_c_per_v2", "cubic_c_per_v3")),
+    "ota_gain", "ota_gain_compression_per_v2", "ota_gm_s",
     "ota_gm_compression_per_v2", "memory_fraction", "bank_a_gain", "bank_b_gain", "bank_a_pedestal_v",
     "bank_b_pedestal_v", "hold_skew_s", "bank_ron_ohm", "bank_ron_slope_ohm_per_v", "bank_ron_curvature_ohm_per_v2",
     "comparator_offset_v", "dac_step_v", "resistor_ota_noise_v",
@@ -32,7 +35,7 @@ def environment(name):
 
 def block_parameters(folder, logs):
     """Every parameter of the contract from the block runs' logs and tables in folder."""
-    time_quad, quad = model_blocks.table(folder, "quad.txt", 8)
+    time_quad, quad = model_blocks.table(folder, "quad.txt", model_blocks.QUAD_COLUMNS)
     time_window, window = model_blocks.table(folder, "window.txt", 16)
     time_bank, bank = model_blocks.table(folder, "bank.txt", 5)
     sweep, (output,) = model_blocks.table(folder, "ota.txt", 1)
@@ -72,6 +75,8 @@ def main():
         print(text, end="")
         print(f"held_gain_blocks = {found['held_gain_blocks']:.6g}")
         print(f"memory_fraction_zero_windows = {found['memory_fraction_zero_windows']:.6g}")
+        for kind in ("rise", "fall"):
+            print(f"chopper_charge_{kind}_residual_c = {found[f'chopper_charge_{kind}_residual_c']:.6g}")
 
         # MODEL
         try:

@@ -267,8 +267,10 @@ T0 = 2e-9
 WINDOW = 32e-9
 QUAD_FIRST, QUAD_STEP = 3e-9, 4.5e-9
 QUAD_LEVELS = 6
-QUAD_EDGES = (4e-9, 7e-9, 10e-9, 13e-9)  # rise, fall, rise, fall in window 2, each read for 3 ns
-QUAD_EDGE_SPAN = 3e-9
+QUAD_ZERO_EDGES = (4e-9, 7e-9, 10e-9, 13e-9)  # rise, fall, rise, fall in window 2, at zero input
+QUAD_LEVEL_EDGES = (0.4e-9, 2.4e-9)  # rise and fall into each level of window 3
+QUAD_EDGE_BEFORE, QUAD_EDGE_AFTER = 0.2e-9, 1.8e-9
+QUAD_COLUMNS = 11
 SETTLED = 1.5e-9  # each DC level is averaged over its last 1.5 ns, less 0.1 ns before the next step
 WINDOW_CODE_STEPS = 16  # window 6 holds code 48 against 32
 WINDOWS = 9
@@ -288,8 +290,8 @@ def level_means(time, signals, first, step, count, offset=0.0):
 
 def quad_parameters(time, columns):
     """Ron fits of the four switches from windows 0 (chips +1) and 1 (chips -1), and the charge per chip rise and
-    fall from window 2 against window 3."""
-    _, _, inp, inn, xp, xn, current_p, current_n = columns
+    fall against the input level from windows 2 and 3."""
+    _, _, inp, inn, xp, xn, current_p, current_n = columns[:8]
     found = {}
     # q1 INP to XP and q2 INN to XN on the plus phase, q3 INP to XN and q4 INN to XP on the minus phase
     switches = {1: (0, inp, xp, current_p), 2: (0, inn, xn, current_n), 3: (1, inp, xn, current_n), 4: (1, inn, xp, current_p)}
@@ -302,15 +304,91 @@ def quad_parameters(time, columns):
         found[f"chopper_ron_q{number}_ohm"] = ron
         found[f"chopper_ron_slope_q{number}_ohm_per_v"] = slope
         found[f"chopper_ron_curvature_q{number}_ohm_per_v2"] = curvature
-    difference = current_p - current_n
-    charges = []
-    for edge in QUAD_EDGES:
-        start = T0 + 2 * WINDOW + edge
-        charges.append(charge(time, difference, start, start + QUAD_EDGE_SPAN)
-                       - charge(time, difference, start + WINDOW, start + WINDOW + QUAD_EDGE_SPAN))
-    found["chopper_charge_rise_c"] = float(np.mean(charges[0::2]))
-    found["chopper_charge_fall_c"] = float(np.mean(charges[1::2]))
+
+    levels, charges, kinds = edge_charges(time, columns)
+    for kind in ("rise", "fall"):
+        chosen = kinds == kind
+        constant, slope, curvature, cubic, residual = fit_charge(levels[chosen], charges[chosen])
+        found[f"chopper_charge_{kind}_c"] = constant
+        found[f"chopper_charge_{kind}_slope_c_per_v"] = slope
+        found[f"chopper_charge_{kind}_curvature_c_per_v2"] = curvature
+        found[f"chopper_charge_{kind}_cubic_c_per_v3"] = cubic
+        found[f"chopper_charge_{kind}_residual_c"] = residual
     return found
+
+
+def edge_charges(time, columns):
+    """Charge into the summing nodes (SP minus SN) at each chip edge of windows 2 and 3, beyond the conduction of
+    the steady chips of windows 0 and 1; returns the level, the charge and the kind of each edge.
+
+    Each side conducts (source - summing node) / Rt, with Rt the side's total resistance through the closed switch
+    and R, read at the same level from the steady windows. The conduction changes phase at the edge's place in the
+    model's frame, which ends each window at bank A's hold, so the logic edge is moved by the hold's delay."""
+    if len(columns) != QUAD_COLUMNS:
+        raise MeasureError(f"quad table has {len(columns)} vectors, not {QUAD_COLUMNS}")
+    vdiff, _, inp, inn, _, _, current_p, current_n, sp, sn, bank_a_gate = columns
+    for name, signal in (("level", vdiff), ("INP", inp), ("INN", inn), ("SP", sp), ("SN", sn), ("current", current_p),
+                         ("current", current_n)):
+        if not np.all(np.isfinite(signal)):
+            raise MeasureError(f"the quad run holds a {name} that is not finite")
+
+    # STEADY TOTAL RESISTANCE, PER SIDE, PHASE AND LEVEL
+    sources = {("p", 1): inp, ("n", 1): inn, ("p", -1): inn, ("n", -1): inp}
+    summing = {"p": sp, "n": sn}
+    currents = {"p": current_p, "n": current_n}
+    total = {}
+    for (side, phase), source in sources.items():
+        offset = T0 + (0 if phase > 0 else WINDOW)
+        across, flow = level_means(time, [source - summing[side], currents[side]], QUAD_FIRST, QUAD_STEP, QUAD_LEVELS,
+                                   offset)
+        if np.any(np.abs(flow) < 1e-7):
+            raise MeasureError(f"side {side} passes under 0.1 uA at a steady level; no resistance can be read")
+        total[side, phase] = across / flow
+        if np.any(total[side, phase] <= 0):
+            raise MeasureError(f"side {side} reads a negative total resistance")
+
+    # EDGES
+    window_end = T0 + 3 * WINDOW
+    delay = crossing(time, bank_a_gate, 0.5, -1, window_end - 1e-9, window_end + 3e-9) - window_end
+    edges = [(T0 + 2 * WINDOW + edge, "rise" if index % 2 == 0 else "fall", None)
+             for index, edge in enumerate(QUAD_ZERO_EDGES)]
+    for level in range(QUAD_LEVELS):
+        start = T0 + 3 * WINDOW + QUAD_FIRST + level * QUAD_STEP
+        edges += [(start + QUAD_LEVEL_EDGES[0], "rise", level), (start + QUAD_LEVEL_EDGES[1], "fall", level)]
+
+    levels, charges, kinds = [], [], []
+    for logic, kind, level in edges:
+        begin, end, boundary = logic - QUAD_EDGE_BEFORE, logic + QUAD_EDGE_AFTER, logic + delay
+        if not begin < boundary < end:
+            raise MeasureError(f"bank A holds {delay:.3g} s after the window's end, beyond an edge's span")
+        old, new = (-1, 1) if kind == "rise" else (1, -1)
+        difference = 0.0
+        for side, sign in (("p", 1.0), ("n", -1.0)):
+            if level is None:
+                # At zero input the sides conduct only their offsets, so the mean over the smallest levels serves.
+                before = float(np.mean(total[side, old][-2:]))
+                after = float(np.mean(total[side, new][-2:]))
+            else:
+                before, after = float(total[side, old][level]), float(total[side, new][level])
+            conduction = (charge(time, (sources[side, old] - summing[side]) / before, begin, boundary)
+                          + charge(time, (sources[side, new] - summing[side]) / after, boundary, end))
+            difference += sign * (charge(time, currents[side], begin, end) - conduction)
+        levels.append(float(np.interp(logic, time, vdiff)))
+        charges.append(difference)
+        kinds.append(kind)
+    return np.array(levels), np.array(charges), np.array(kinds)
+
+
+def fit_charge(level, charge_per_edge):
+    """q0, q1, q2 and q3 of q(v) = q0 + q1 v + q2 v^2 + q3 v^3 by least squares, and the rms residual."""
+    level, charge_per_edge = np.asarray(level, float), np.asarray(charge_per_edge, float)
+    if level.shape != charge_per_edge.shape or not np.all(np.isfinite(level)) or not np.all(np.isfinite(charge_per_edge)):
+        raise MeasureError("a charge fit needs finite levels and charges of one length")
+    if len(np.unique(np.round(level, 6))) < 5:
+        raise MeasureError(f"a charge fit needs five or more distinct levels, found {len(np.unique(np.round(level, 6)))}")
+    cubic, curvature, slope, constant = np.polyfit(level, charge_per_edge, 3)
+    residual = charge_per_edge - np.polyval([cubic, curvature, slope, constant], level)
+    return float(constant), float(slope), float(curvature), float(cubic), float(np.sqrt(np.mean(residual ** 2)))
 
 
 def window_parameters(time, columns, level):

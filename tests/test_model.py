@@ -51,7 +51,7 @@ def test_each_path_has_its_own_segment():
 def test_parameters_round_trip():
     parameters = typical()
     assert model.Parameters.from_text(parameters.to_text()) == parameters
-    assert len(model.Parameters.names()) == 37
+    assert len(model.Parameters.names()) == 43
 
 
 def test_the_model_bench_measures_every_parameter():
@@ -153,6 +153,52 @@ def test_doubling_the_rise_charge_moves_the_offset_by_its_rises():
     assert double - single == pytest.approx(expected, rel=1e-6)
     falls = model.integrate(ideal(chopper_charge_fall_c=-charge), windows, FAST)[0]
     assert falls == pytest.approx(-15 * charge / ideal().feedback_p_f, rel=1e-6)
+
+
+def alternating_window(level):
+    chips = np.array([[(-1) ** (index + 1) for index in range(WINDOW_CHIPS)]], dtype=float)
+    return model.Windows(chips=chips, start=np.zeros(1), bank=np.zeros(1, dtype=int), frequency=np.zeros((1, 1)),
+                         cosine=np.full((1, 1), level), sine=np.zeros((1, 1)))
+
+
+@pytest.mark.parametrize("level", [0.3, -0.3])
+def test_charge_follows_the_input_at_each_edge(level):
+    # 16 rises and 15 falls at a DC level; with the conduction taken out, only the edges' charge is left
+    cubic = 2e-15
+    terms = {"chopper_charge_rise_cubic_c_per_v3": cubic, "chopper_charge_fall_curvature_c_per_v2": -1e-15}
+    windows = alternating_window(level)
+    conduction = model.integrate(ideal(), windows, FAST)[0]
+    held = model.integrate(ideal(**terms), windows, FAST)[0] - conduction
+    expected = (16 * cubic * level ** 3 - 15 * 1e-15 * level ** 2) / ideal().feedback_p_f
+    assert held == pytest.approx(expected, rel=1e-6)
+    doubled = model.integrate(ideal(**{**terms, "chopper_charge_rise_cubic_c_per_v3": 2 * cubic}), windows, FAST)[0]
+    assert doubled - conduction - held == pytest.approx(16 * cubic * level ** 3 / ideal().feedback_p_f, rel=1e-6)
+
+
+def test_charge_slope_is_kept_in_every_group():
+    parameters = dataclasses.replace(typical(), chopper_charge_rise_slope_c_per_v=1e-15,
+                                     chopper_charge_rise_cubic_c_per_v3=3e-15)
+    for keep in (None, "chopper", "hold"):
+        linear = model.linear_except(parameters, keep)
+        assert linear.chopper_charge_rise_slope_c_per_v == 1e-15
+        assert linear.chopper_charge_rise_cubic_c_per_v3 == 0
+    assert model.linear_except(parameters, "charge").chopper_charge_rise_cubic_c_per_v3 == 3e-15
+
+
+def test_charge_cubic_alone_raises_the_third_harmonic_by_6_db_when_doubled():
+    parameters = dataclasses.replace(model.linear_except(typical(), "charge"), chopper_charge_rise_cubic_c_per_v3=5e-15,
+                                     chopper_charge_fall_cubic_c_per_v3=-5e-15)
+    amplitude = model.tone_amplitude(parameters, 0.0, FAST)
+    once = model.sfdr_figures(parameters, amplitude, 0.0, FAST)
+    doubled = dataclasses.replace(parameters, chopper_charge_rise_cubic_c_per_v3=10e-15,
+                                  chopper_charge_fall_cubic_c_per_v3=-10e-15)
+    twice = model.sfdr_figures(doubled, amplitude, 0.0, FAST)
+    assert twice["h3_charge_dbc"] - once["h3_charge_dbc"] == pytest.approx(20 * math.log10(2), abs=0.1)
+    assert once["h3_chopper_dbc"] < -200 and once["h3_ota_dbc"] < -200
+    swapped = dataclasses.replace(parameters, chopper_charge_rise_cubic_c_per_v3=-5e-15,
+                                  chopper_charge_fall_cubic_c_per_v3=5e-15)
+    turn = (once["h3_charge_deg"] - model.sfdr_figures(swapped, amplitude, 0.0, FAST)["h3_charge_deg"]) % 360
+    assert turn == pytest.approx(180, abs=5)
 
 
 def test_swapped_bank_pedestal_moves_the_bank_difference():
@@ -328,7 +374,7 @@ def test_ideal_single_carrier_is_recovered_to_numerical_precision():
 def test_evaluate_returns_floats_and_a_usable_sndr():
     figures = model.evaluate(typical(), frames=2, points_per_chip=FAST)
     for name in ("sndr_db", "sfdr_db", "held_gain", "h3_all_dbc", "h3_all_deg", "h3_chopper_dbc", "h3_ota_dbc",
-                 "h3_virtual_ground_dbc", "h3_hold_dbc"):
+                 "h3_virtual_ground_dbc", "h3_hold_dbc", "h3_charge_dbc", "h3_charge_deg"):
         assert isinstance(figures[name], float), name
     assert 30 < figures["sndr_db"] < 80
     assert 3.0 < figures["held_gain"] < 3.6

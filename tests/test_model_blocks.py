@@ -61,42 +61,139 @@ def test_charge_of_a_known_pulse_between_grid_points():
     assert model_blocks.charge(time, current, 2.0037e-9, 7.0011e-9) == pytest.approx(area + 2e-6 * 4.9974e-9, rel=1e-4)
 
 
-def quad_case(rise=3e-15, fall=-1e-15, offset=0.4e-6):
-    """quad.txt as the deck would write it, with known switches and charges."""
+RISE = (3e-15, 2e-15, -4e-15, 6e-15)  # q0 C, q1 C/V, q2 C/V^2, q3 C/V^3
+FALL = (-1e-15, -2.5e-15, 1e-15, -3e-15)
+HOLD_DELAY = 0.155e-9  # midway between samples, where the trapezoids put a step that falls between them
+
+
+def total_resistance(side, phase, level):
+    """Rt of a side through its closed switch and R, which follows the level"""
+    plus, minus = {"p": (30.0, 33.0), "n": (31.0, 32.0)}[side]
+    return R + np.where(phase > 0, plus, minus) + 8.0 * level
+
+
+def bank_gate(time, delay):
+    """Bank A's gate, falling through 0.5 V at the window's end and the delay"""
+    boundary = model_blocks.T0 + 3 * model_blocks.WINDOW + delay
+    return np.clip(0.5 - (time - boundary) * 1.2 / 20e-12, 0.0, 1.2)
+
+
+def quad_case(rise=RISE, fall=FALL, offset=0.4e-6):
+    """quad.txt as the deck would write it: known switches, steady resistances, summing nodes that wander with the
+    integrator, and edge charges that follow known cubics of the level."""
     time = np.arange(0, 130e-9, 10e-12)
-    vdiff = np.zeros_like(time)
+    step, first, window = model_blocks.QUAD_STEP, model_blocks.QUAD_FIRST, model_blocks.WINDOW
     levels = (0.4, -0.4, 0.2, -0.2, 0.1, -0.1)
-    for window in (0, 1):
+    vdiff = np.zeros_like(time)
+    for number in (0, 1, 3):
         for index, value in enumerate(levels):
-            start = model_blocks.T0 + window * model_blocks.WINDOW + model_blocks.QUAD_FIRST + index * model_blocks.QUAD_STEP
-            vdiff[(time >= start) & (time < start + model_blocks.QUAD_STEP)] = value
+            start = model_blocks.T0 + number * window + first + index * step
+            vdiff[(time >= start) & (time < start + step)] = value
     common = 0.35
     inp, inn = common + vdiff / 2, common - vdiff / 2
-    plus = time < model_blocks.T0 + model_blocks.WINDOW
-    current_p = np.where(plus, (inp - common) / R, (inn - common) / R)
-    current_n = np.where(plus, (inn - common) / R, (inp - common) / R)
+
+    # CHIPS, SWITCHING AT THE BOUNDARY OF THE MODEL'S FRAME
+    edges = [(model_blocks.T0 + 2 * window + edge, index % 2 == 0) for index, edge in enumerate(model_blocks.QUAD_ZERO_EDGES)]
+    for index in range(len(levels)):
+        start = model_blocks.T0 + 3 * window + first + index * step
+        edges += [(start + model_blocks.QUAD_LEVEL_EDGES[0], True), (start + model_blocks.QUAD_LEVEL_EDGES[1], False)]
+    phase = np.where(time < model_blocks.T0 + window, 1, -1)
+    for logic, rising in edges:
+        phase = np.where(time >= logic + HOLD_DELAY, 1 if rising else -1, phase)
+
+    # a common-mode and differential wander of the summing nodes, as the integrator's state moves them
+    sp = 0.35 + 0.05 * np.sin(time / 7e-9) + 0.01 * np.sin(time / 3e-9)
+    sn = 0.35 + 0.05 * np.sin(time / 7e-9) - 0.01 * np.sin(time / 3e-9)
+    source_p, source_n = np.where(phase > 0, inp, inn), np.where(phase > 0, inn, inp)
+    current_p = (source_p - sp) / total_resistance("p", phase, vdiff)
+    current_n = (source_n - sn) / total_resistance("n", phase, vdiff)
     curves = {1: (30.0, 7.0, 2.0), 2: (31.0, -6.0, 1.0), 3: (32.0, 5.0, -3.0), 4: (33.0, 4.0, 0.5)}
-    xp = np.where(plus, inp - current_p * ron_curve(inp - common, *curves[1]), inn - current_p * ron_curve(inn - common, *curves[4]))
-    xn = np.where(plus, inn - current_n * ron_curve(inn - common, *curves[2]), inp - current_n * ron_curve(inp - common, *curves[3]))
-    # a steady difference in windows 2 and 3 alone, which the baseline window takes out
-    current_n = current_n - offset * (time >= model_blocks.T0 + 2 * model_blocks.WINDOW)
-    for index, edge in enumerate(model_blocks.QUAD_EDGES):
-        middle = model_blocks.T0 + 2 * model_blocks.WINDOW + edge + 0.7e-9
-        area = rise if index % 2 == 0 else fall
+    xp = np.where(phase > 0, inp - current_p * ron_curve(inp - common, *curves[1]), inn - current_p * ron_curve(inn - common, *curves[4]))
+    xn = np.where(phase > 0, inn - current_n * ron_curve(inn - common, *curves[2]), inp - current_n * ron_curve(inp - common, *curves[3]))
+    # an offset current in windows 2 and 3 alone, which the summing nodes' conduction does not carry
+    current_n = current_n - offset * (time >= model_blocks.T0 + 2 * window)
+    for logic, rising in edges:
+        level = float(np.interp(logic, time, vdiff))
+        area = np.polyval((rise if rising else fall)[::-1], level)
+        middle = logic + 0.7e-9
         current_p = current_p + area / (0.15e-9 * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((time - middle) / 0.15e-9) ** 2)
-    return time, [vdiff, vdiff, inp, inn, xp, xn, current_p, current_n], curves
+    gate = bank_gate(time, HOLD_DELAY)
+    return time, [vdiff, phase, inp, inn, xp, xn, current_p, current_n, sp, sn, gate], curves
 
 
-@pytest.mark.parametrize("rise, fall", [(3e-15, -1e-15), (-1e-15, 3e-15)])
-def test_quad_switches_and_charges(rise, fall):
-    time, columns, curves = quad_case(rise, fall)
+def test_quad_switches_follow_their_curves():
+    time, columns, curves = quad_case(offset=0.0)
     found = model_blocks.quad_parameters(time, columns)
     for number, (ron, slope, curvature) in curves.items():
         assert found[f"chopper_ron_q{number}_ohm"] == pytest.approx(ron, rel=1e-6)
         assert found[f"chopper_ron_slope_q{number}_ohm_per_v"] == pytest.approx(slope, rel=1e-5)
         assert found[f"chopper_ron_curvature_q{number}_ohm_per_v2"] == pytest.approx(curvature, rel=1e-4)
-    assert found["chopper_charge_rise_c"] == pytest.approx(rise, rel=1e-3)
-    assert found["chopper_charge_fall_c"] == pytest.approx(fall, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(RISE, FALL), (FALL, RISE)])
+def test_quad_charges_follow_the_level(rise, fall):
+    time, columns, _ = quad_case(rise, fall, offset=0.0)
+    found = model_blocks.quad_parameters(time, columns)
+    for kind, terms in (("rise", rise), ("fall", fall)):
+        names = ("c", "slope_c_per_v", "curvature_c_per_v2", "cubic_c_per_v3")
+        for name, value in zip(names, terms):
+            assert found[f"chopper_charge_{kind}_{name}"] == pytest.approx(value, rel=0.01, abs=0.02e-15)
+        assert found[f"chopper_charge_{kind}_residual_c"] < 0.01e-15
+
+
+def test_quad_charge_of_a_doubled_or_swapped_cubic():
+    doubled = (*RISE[:3], 2 * RISE[3])
+    swapped = (*FALL[:3], -FALL[3])
+    time, columns, _ = quad_case(doubled, swapped, offset=0.0)
+    found = model_blocks.quad_parameters(time, columns)
+    assert found["chopper_charge_rise_cubic_c_per_v3"] == pytest.approx(2 * RISE[3], rel=0.01)
+    assert found["chopper_charge_fall_cubic_c_per_v3"] == pytest.approx(-FALL[3], rel=0.01)
+
+
+def test_quad_charge_of_an_offset_current_is_per_edge_span():
+    # 0.4 uA that no conduction carries, over each 2 ns span, adds -0.8 fC to every edge's SP minus SN
+    time, columns, _ = quad_case(offset=0.4e-6)
+    found = model_blocks.quad_parameters(time, columns)
+    span = model_blocks.QUAD_EDGE_BEFORE + model_blocks.QUAD_EDGE_AFTER
+    assert found["chopper_charge_rise_c"] == pytest.approx(RISE[0] + 0.4e-6 * span, rel=0.01)
+    assert found["chopper_charge_fall_c"] == pytest.approx(FALL[0] + 0.4e-6 * span, rel=0.01)
+
+
+def test_late_switching_reads_as_a_slope_of_opposite_sign():
+    # switches 20 ps beyond the hold's delay hold the old phase that much longer: -2 I 20 ps at a rise, where
+    # I = v / Rt is the differential conduction, and +2 I 20 ps at a fall
+    time, columns, _ = quad_case((0, 0, 0, 0), (0, 0, 0, 0), offset=0.0)
+    late = columns[:]
+    late[10] = bank_gate(time, HOLD_DELAY - 20e-12)
+    found = model_blocks.quad_parameters(time, late)
+    expected = 2 * 20e-12 / (R + 31.5)
+    assert found["chopper_charge_rise_slope_c_per_v"] == pytest.approx(-expected, rel=0.03)
+    assert found["chopper_charge_fall_slope_c_per_v"] == pytest.approx(expected, rel=0.03)
+
+
+def test_quad_table_with_a_missing_vector_or_nan_fails():
+    time, columns, _ = quad_case()
+    with pytest.raises(MeasureError):
+        model_blocks.quad_parameters(time, columns[:10])
+    broken = columns[:]
+    broken[8] = np.where(np.arange(len(time)) == 9000, np.nan, columns[8])
+    with pytest.raises(MeasureError):
+        model_blocks.quad_parameters(time, broken)
+
+
+def test_quad_run_without_a_hold_fails():
+    time, columns, _ = quad_case()
+    columns[10] = np.full(len(time), 1.2)
+    with pytest.raises(MeasureError):
+        model_blocks.quad_parameters(time, columns)
+
+
+def test_charge_fit_needs_five_levels():
+    level = np.array([-0.4, -0.2, 0.2, 0.4, 0.4])
+    with pytest.raises(MeasureError):
+        model_blocks.fit_charge(level, np.polyval([1e-15, 0, 0, 1e-16], level))
+    with pytest.raises(MeasureError):
+        model_blocks.fit_charge([-0.4, -0.2, 0, 0.2, 0.4], [1e-16, 2e-16, math.nan, 0, 0])
 
 
 # MEMORY AND BANKS
@@ -269,7 +366,7 @@ def test_garbled_table_fails(name):
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
-        model_blocks.table(tmp_path, "quad.txt", 8)
+        model_blocks.table(tmp_path, "quad.txt", model_blocks.QUAD_COLUMNS)
 
 
 def test_failed_or_missing_comparator_offset_fails():
