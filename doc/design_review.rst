@@ -51,7 +51,7 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - Third-order terms of the chopper, the OTA and the banks fall in the same bin and add in amplitude, failing 48 dB.
      - serious
      - Budgets of -66 dBc (chopper), -60 dBc (integrator) and -60 dBc (banks), -52 dBc in sum.
-     - ``sfdr`` prints ``h3_dbc`` and ``h3_phase_deg``. The ``model`` bench prints the bin-15 phasor of each nonlinearity alone (``h3_chopper``, ``h3_ota``, ``h3_virtual_ground``, ``h3_hold``) and all together, in dBc and degrees.
+     - ``sfdr`` prints ``h3_dbc`` and ``h3_phase_deg``. The ``model`` bench prints the bin-15 phasor of each nonlinearity alone (``h3_chopper``, ``h3_charge``, ``h3_ota``, ``h3_virtual_ground``, ``h3_hold``) and all together, in dBc and degrees. At tt the quad's charge per chip edge and the virtual ground read -77.3 dBc each, the OTA's gain -95.5 dBc, the hold switch -119.8 dBc and the quad's on-resistance -140.6 dBc, -72.1 dBc together, against -72.5 dBc on the all-schematic transistors and -65.3 dBc with the core extracted (CI run of commit 0f2f538, datasheet). What the extracted core adds is not yet isolated and is listed.
    * - R9
      - The CPU time of a sign-off run was not counted and exceeded what 8 cores give in 30 minutes.
      - moderate

@@ -14,7 +14,7 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 8aa411c on 2026-12-21, started at 00:25, which ran `signoff run` on `signoff/digra.toml` (the channel) and `signoff/core.toml` (the drawn core) side by side and took 50.0 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at; the spec check took 43.1 minutes and the planted fault's function run 6.2 more. Every figure in the tables below, apart from the CPU times, reads the same as in the earlier CI runs of commits 8313f34 (47.5 minutes), d7b0454 (41.0) and 4e6b497 (42.1); each bench took about a fifth more CPU time in this run than in the two runs before it, on the same decks and an otherwise idle machine; why is not known. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The channel model and the trim logic's own benches are not built yet.
+The figures below were made by `.ci/run` on a clean clone of commit 0f2f538 on 2026-12-21, started at 04:16 with an empty HOME, which ran `signoff run` on both configurations in `signoff/`, `digra.toml` (the channel) and `core.toml` (the drawn core), side by side. It took 52.1 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at: the channel's spec check took 44.5 minutes and its three planted faults 6.2 more. Every transistor figure reads the same as in the CI runs of commits 8aa411c (50.0 minutes), 4e6b497 (42.1) and d7b0454 (41.0), whose cells are the same. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The model's figures come from the channel model on parameters that the `model` bench measured in block runs on the extracted core in the same run. The [datasheet](doc/datasheet.md) sets the schematic, extracted and model figures of each row side by side, with plots.
 
 ### The specification's rows
 
@@ -33,15 +33,22 @@ The figures below were made by `.ci/run` on a clean clone of commit 8aa411c on 2
 | CMFB loop phase margin | at least 55 deg | 96.3 deg | ff_hot | 96.3 to 114.1 deg | met |
 | Output common mode 1 us after the supply ramp | at most 20 mV | 17.1 mV | ss_cold | 7.0 to 17.1 mV | met |
 | Power in operation | at most 8 mW | 3.90 mW | tt | | met |
-| Model SNDR, model SFDR, logic bench, reset test, routing, setup and hold | | | | | not built, pending |
+| Reconstructed four-tone SNDR in the model, ss_cold parameters, and its stretch row | at least 32 dB, 38 dB | 50.5 dB | ss_cold | | met |
+| SFDR in the model, same tone and pattern | reported | 71.4 dB | tt | | reported |
+| Model SFDR within 3 dB of the transistors' at tt (goal) | at most 3 dB | 6.0 dB | tt | | missed, pending |
+| Trim logic's self-checking testbench, 394 cases | no failure | none | | | met |
+| Outputs unknown after reset in Icarus | none | none | | | met |
+| Violations after detailed routing of the trim logic | none | none | | | met |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.322 ns | slow | | met |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.181 ns | fast | | met |
 
-The core's layout passes DRC, LVS and extraction in its sign-off (SIGNOFF PASS core, area 7204.9 um2), and its planted layout fault is caught by LVS. The channel's planted circuit fault (the chopper's plus phase gated by CALD) is caught by the function row.
+The core's layout passes DRC, LVS and extraction in its sign-off (SIGNOFF PASS core, area 7204.9 um2), and its planted layout fault is caught by LVS. The channel's three planted faults are caught: the chopper's plus phase gated by CALD by the function row (held swing -2.35 V), one finger missing from the comparator's input pair by the model's SNDR (3.4 mV of comparator offset, 17.9 dB at ss_cold), and the search's trial pointer shifted one place too far by the logic testbench (5472 failures).
 
 The sfdr deck reads 56.6 dB at ss_cold in the channel's sign-off and 51.8 dB in the core's, and 65.3 against 71.4 dB at tt, although both simulate the same extracted core. The cause is the kit inverter through which the bench drives CHIP, BANK, DUMP, GATE and RST_N: the channel's configuration takes its schematic and the core's its extracted standard cell. The channel's ss_cold deck with that one subcircuit swapped for the extracted cell read 51.8 dB, third harmonic -51.8 dBc, as the core's sign-off, and the unchanged deck 56.6 dB (ngspice on copies of the CI deck, 2026-12-20; note on the SFDR and the input inverters). The SFDR thus depends by about 5 dB on how the chip and window inputs are driven; which input carries it is not yet isolated (listed in `signoff/pending`). Both readings meet the 48 dB limit.
 
 ### The plan's block rows
 
-These are the project's own rows in `signoff/digra.toml`, from the plan's budgets, 8 mismatch samples at each corner.
+These are the project's own rows in `signoff/digra.toml`, from the plan's budgets, 8 mismatch samples at each corner for the blocks.
 
 | Row | Target | Worst | Where | Status |
 |---|---|---|---|---|
@@ -52,6 +59,8 @@ These are the project's own rows in `signoff/digra.toml`, from the plan's budget
 | DAC worst DNL | at most 0.25 LSB | 0.240 LSB | ss_cold sample 7 | met |
 | DAC settling to a quarter LSB | at most 0.5 ns | 1.50 ns | ss_cold sample 4 | missed, pending |
 | Function figures left out by a failed measure | none | none | every corner | met |
+| Routed trim logic with DEC 0.8 ns ahead of READY, slow corner's SDF | no failure | none | 43 cases | met |
+| Routed trim logic with DEC changing 0 to 0.3 ns after READY | must fail | 1624 failures | every case fails | met |
 
 ### Figures beyond the rows
 
@@ -69,22 +78,28 @@ From the function bench of the same run (one run a corner):
 
 The trim bench prints the trim code's settling ahead of GATE, 5.20 ns or more (5 ns required), and DEC ahead of READY, 0.835 ns or more (0.8 ns required).
 
-CPU time of each transient bench at ss_cold in that run, with 8 to 11 runs sharing the 8 cores (the same deck alone takes about two thirds of it):
+CPU time of each bench at ss_cold in that run, with 8 to 11 runs sharing the 8 cores (the same deck alone takes about two thirds of it):
 
 | Bench | Runs in CI | CPU s a run at ss_cold |
 |---|---|---|
-| sfdr, channel and core sign-offs | 3 + 3 | 1682 (channel), 1570 (core) |
-| trim | 24 | 423 to 535 |
-| function | 3, and 1 under the planted fault | 501 |
-| power | 1, at tt | 303 at tt |
-| startup | 3 | 199 |
-| comparator | 24 | 48 to 74 |
-| dac | 24 | 30 to 32 |
+| sfdr, channel and core sign-offs | 3 + 3 | 1658 (channel), 1569 (core) |
+| trim | 24 | 415 to 504 |
+| model, block runs and the model | 2, at tt and ss_cold, and 1 under the comparator fault | 519 (508 at tt), of which the model 28 |
+| function | 3, and 1 under the chopper fault | 497 |
+| power | 1, at tt | 335 at tt |
+| startup | 3 | 207 |
+| logic_flow, stock flow and gate-level runs | 1 | 117 (146 s wall) |
+| comparator | 24 | 57 to 71 |
+| dac | 24 | 25 to 32 |
+| logic_rtl | 1, and 1 under the logic fault | 0.8 |
 
 The solver settings were compared on the sfdr deck at tt (note on the solver settings, schematic core, ngspice on copies of one deck): reltol 1e-4 gave 67.4 dB in 3067 CPU s, reltol 1e-3 70.7 dB in 1245 s, and reltol 1e-3 with trtol 20, which the sfdr bench uses, 69.1 dB in 819 s. The trapezoidal rule read 52.6 dB on the same deck (image at -52.6 dBc) and is not used there. The trim bench uses the trapezoidal rule and reltol 2e-3, which moved its offsets by 0.09 mV or less.
 
 ### Runs by hand
 
+- Every block from its schematic (`signoff sim signoff/digra.toml sfdr function power noise ota_loop cm_loop startup trim --schematic -j 3`, on the cells of commit 5341998, the same as in the CI run above, 2026-12-21): SFDR 72.0 dB at tt, 58.1 dB at ss_cold and 65.1 dB at ff_hot (third harmonic -72.5 and -67.5 dBc at tt and ss_cold), offset after trim 0.18 to 4.15 mV over the 24 samples (worst at ff_hot sample 3, met), held swing 0.994 to 0.997 V, calibration 7.17 to 7.28 periods, power 3.90 mW; the noise, loop and start-up figures equal the extracted run's. The datasheet sets these beside the extracted figures.
+- Power by block at tt (`make power-blocks`, on the cells of commit 5341998, core extracted, 2026-12-21): integrator 2.66 mW, clocking 0.48, chopper bootstraps 0.41, bias 0.27, bank bootstraps 0.03, dump bootstraps 0.02, DAC 0.01 mW, of 3.90 mW in all, as the power bench.
+- Model sweep at ss_cold (`make model-sweep` on the parameters that the `model` bench wrote in the CI run above, 2026-12-21, about 4 CPU minutes, no failure): reconstructed SNDR 76.4, 56.8, 53.0, 50.5, 47.6, 44.8, 43.2 and 42.3 dB for 1 to 8 carriers, and 61.9 to 71.6 dB for one carrier from 50 to 450 MHz.
 - Crossed corners (`make crossed-corners`, 2026-12-20, on the present cells and extracted core, no cell having changed since, with the function bench of that time): every row of the specification that those benches carry was met at ff_hot_low (ff, 1.08 V, 85 C), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives): held swing 0.9998 to 1.0021 V (then read as the greatest minus the least held window), calibration 7.18 to 7.25 periods, OTA phase margin 83.4 to 87.2 deg, CMFB phase margin 96.6 to 115.9 deg, start-up 6.7 to 17.4 mV. The plan's block rows missed there as at the locked corners: comparator offset sigma 1.29 mV (ff_hot_low) and 1.72 mV (ff_hot_wcs), comparator decision 3.39 ns (ss_cold_bcs), DAC settling 0.67 to 1.49 ns. The thinnest chip-0 margins were at ff_hot_wcs, 35 ps for the join and 82 ps for chip 1.
 - Input common mode, with VCMI following the input (`signoff sim hand/design.toml function_cm` and `trim_cm` with `--at input_cm=0.30,0.40`, function nominal and trim on mismatch samples 1 and 2, 2026-12-20; at ss_cold with the trim bench still at reltol 1e-3, just before commit 8313f34 moved it to 2e-3, and at ff_hot on 8313f34). Every row was met. Held swing 0.997 V at ss_cold for both levels and 0.992 and 0.993 V at ff_hot for 0.30 and 0.40 V, calibration 7.17 to 7.28 periods. Offset after trim, samples 1 and 2: 0.20 and 0.89 mV at ss_cold and 0.30 V, 0.73 and 1.30 mV at ss_cold and 0.40 V (the level that corner already runs at), 1.98 and 0.16 mV at ff_hot and 0.30 V, 1.40 and 0.75 mV at ff_hot and 0.40 V, against 1.70 and 0.44 mV at ff_hot's own 0.35 V in CI.
 - Band sweep, the sfdr test at seven coherent tones each with its own pattern (`signoff sim hand/design.toml sfdr_band`, at tt and at ss_cold, 2026-12-20; tones 1, 2 and 4 with `--at tone_index=1,2,4` on commit 8313f34, tones 3, 5, 6 and 7 with `--at tone_index=3,5,6,7` on commit b97b031). Every tone met 48 dB at both corners; SFDR at tt and ss_cold: 74.4 and 57.3 dB at 4.9 MHz, 64.4 and 65.7 dB at 83.0 MHz, 72.5 and 59.3 dB at 161.1 MHz, 65.4 and 56.0 dB at 245.1 MHz, 67.1 and 56.1 dB at 323.2 MHz, 63.6 and 52.0 dB at 401.4 MHz (the bank image at -52.0 dBc leads at ss_cold), 63.5 and 52.4 dB at 497.1 MHz (the third harmonic leads). The carriers of the four tones rerun stood between -1.06 and -0.83 dBFS. An earlier run of 401.4 and 497.1 MHz on 8313f34 had no chopping: the band stimulus held the chips for tones 3, 6 and 7 (note on the band sweep above 400 MHz), which b97b031 mends and a test now guards. About 770 to 1040 CPU s a tone, with 8 runs sharing the 8 cores.
