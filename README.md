@@ -14,7 +14,7 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 0f2f538 on 2026-12-21, started at 04:16 with an empty HOME, which ran `signoff run` on both configurations in `signoff/`, `digra.toml` (the channel) and `core.toml` (the drawn core), side by side. It took 52.1 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at: the channel's spec check took 44.5 minutes and its three planted faults 6.2 more. Every transistor figure reads the same as in the CI runs of commits 8aa411c (50.0 minutes), 4e6b497 (42.1) and d7b0454 (41.0), whose cells are the same. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The model's figures come from the channel model on parameters that the `model` bench measured in block runs on the extracted core in the same run. The [datasheet](doc/datasheet.md) sets the schematic, extracted and model figures of each row side by side, with plots.
+The figures below were made by `.ci/run` on a clean clone of commit 0f2f538 on 2026-12-21, started at 04:16 with an empty HOME, which ran `signoff run` on both configurations in `signoff/`, `digra.toml` (the channel) and `core.toml` (the drawn core), side by side. It took 52.1 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at: the channel's spec check took 44.5 minutes and its three planted faults 6.2 more. Every transistor figure reads the same as in the CI runs of commits 8aa411c (50.0 minutes), 4e6b497 (42.1) and d7b0454 (41.0), whose cells are the same. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The model's figures come from the channel model on parameters that the `model` bench measured in block runs on the extracted core in the same run. The [datasheet](doc/datasheet.md) sets the schematic, extracted and model figures of each row side by side, with plots. A second CI run on a clean clone of commit 3bfc935, which adds the datasheet and these results, started at 05:16 and read every figure the same, but took 58.4 minutes: the same work cost 400 CPU minutes against 367, with the channel's spec check at 49.5 minutes and its faults at 7.3, so the margin to the hour is small (listed in `signoff/pending`).
 
 ### The specification's rows
 
