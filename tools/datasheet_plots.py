@@ -150,37 +150,26 @@ def plot_carriers(sweep, out):
     save(fig, out)
 
 
+PLOTS = {
+    "spectrum": (plot_spectrum, ("log", "out")),
+    "corners": (plot_corners, ("channel", "core", "out")),
+    "offsets": (plot_offsets, ("channel", "out")),
+    "power": (plot_power, ("log", "out")),
+    "carriers": (plot_carriers, ("sweep", "out")),
+}
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="plot", required=True)
-    command = commands.add_parser("spectrum")
-    command.add_argument("log")
-    command.add_argument("out")
-    command = commands.add_parser("corners")
-    command.add_argument("channel")
-    command.add_argument("core")
-    command.add_argument("out")
-    command = commands.add_parser("offsets")
-    command.add_argument("channel")
-    command.add_argument("out")
-    command = commands.add_parser("power")
-    command.add_argument("log")
-    command.add_argument("out")
-    command = commands.add_parser("carriers")
-    command.add_argument("sweep")
-    command.add_argument("out")
+    for name, (_, inputs) in PLOTS.items():
+        command = commands.add_parser(name)
+        for argument in inputs:
+            command.add_argument(argument)
     arguments = parser.parse_args(argv)
+    plot, inputs = PLOTS[arguments.plot]
     try:
-        if arguments.plot == "spectrum":
-            plot_spectrum(arguments.log, arguments.out)
-        elif arguments.plot == "corners":
-            plot_corners(arguments.channel, arguments.core, arguments.out)
-        elif arguments.plot == "offsets":
-            plot_offsets(arguments.channel, arguments.out)
-        elif arguments.plot == "power":
-            plot_power(arguments.log, arguments.out)
-        else:
-            plot_carriers(arguments.sweep, arguments.out)
+        plot(*(getattr(arguments, argument) for argument in inputs))
     except (ValueError, OSError, KeyError) as error:
         raise SystemExit(f"datasheet_plots: {error}")
 

@@ -25,42 +25,38 @@ INPUT_DRIVERS = ["xinvchip", "xinvbank", "xinvdump", "xinvgate", "xinvrst"]
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
-def split_top(text):
-    """cells/digra.spice with the VDD pin of every listed instance moved onto a net of its block."""
-    owner = {instance: block for block, instances in BLOCKS.items() for instance in instances}
+def move_supply(text, nets, pin, supply):
+    """Lines of text with the supply pin (by position) of each instance in nets moved onto its own net."""
     seen, lines = set(), []
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].lower() in owner:
-            if words[1] != "VDD":
-                raise SystemExit(f"power_blocks: {words[0]} does not take VDD as its first pin")
-            words[1] = f"VDD_{owner[words[0].lower()]}"
+        if words and words[0].lower() in nets:
+            if words[pin] != supply:
+                raise SystemExit(f"power_blocks: {words[0]} is not fed from {supply}")
+            words[pin] = nets[words[0].lower()]
             seen.add(words[0].lower())
             line = " ".join(words)
+        lines.append(line)
+    missing = sorted(set(nets) - seen)
+    if missing:
+        raise SystemExit(f"power_blocks: no instance {', '.join(missing)}")
+    return lines
+
+
+def split_top(text):
+    """cells/digra.spice with every listed block on a supply net of its own, fed through an ammeter."""
+    nets = {instance: f"VDD_{block}" for block, instances in BLOCKS.items() for instance in instances}
+    lines = []
+    for line in move_supply(text, nets, 1, "VDD"):
         if line.lower().startswith(".ends"):
             lines += [f"v{block} VDD VDD_{block} 0" for block in BLOCKS]
         lines.append(line)
-    missing = sorted(set(owner) - seen)
-    if missing:
-        raise SystemExit(f"power_blocks: the channel top has no instance {', '.join(missing)}")
     return "\n".join(lines) + "\n"
 
 
 def split_drivers(text):
     """The bench's input inverters on their own supply net."""
-    seen, lines = set(), []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in INPUT_DRIVERS:
-            if words[3] != "vdd":
-                raise SystemExit(f"power_blocks: {words[0]} is not fed from vdd")
-            words[3] = "vdd_drivers"
-            seen.add(words[0].lower())
-            line = " ".join(words)
-        lines.append(line)
-    if len(seen) != len(INPUT_DRIVERS):
-        raise SystemExit("power_blocks: the channel bench has lost an input inverter")
-    return "\n".join(lines) + "\n"
+    return "\n".join(move_supply(text, dict.fromkeys(INPUT_DRIVERS, "vdd_drivers"), 3, "vdd")) + "\n"
 
 
 def flatten(path, top):
