@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: power-blocks plots trim-chips input-cm all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners band-sweep clean
+.PHONY: power-blocks plots trim-chips trim-cases input-cm all gmid cosim gds layout-png test signoff typical startup-cal crossed-corners band-sweep clean
 
 all: gmid cosim gds
 
@@ -63,6 +63,13 @@ startup-cal: all
 # Offsets after trim with LFSR chips, steady chips and the sfdr pattern, 8 samples, run by hand; not part of CI
 trim-chips: all
 	signoff sim hand/design.toml trim_chips --corner $(CORNER) --out $(BUILD)/trim_chips/$(CORNER)
+
+# Trim on transistors with a second carrier at 5 MHz, with RST_N released at four phases of a window and with an
+# 8 ns RST_N pulse in the search, two mismatch samples each at CORNER, run by hand; not part of CI
+RELEASE_PHASES := 0.25,8,15.75,24
+trim-cases: all
+	signoff sim hand/design.toml trim_second_carrier trim_pulse --corner $(CORNER) --samples 2 -j 4 --out $(BUILD)/trim_cases/$(CORNER)
+	signoff sim hand/design.toml trim_release --corner $(CORNER) --samples 2 --at release_ns=$(RELEASE_PHASES) -j 8 --out $(BUILD)/trim_cases/$(CORNER)-release
 
 # function (nominal) and trim (SAMPLES mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot, run by
 # hand; not part of CI

@@ -18,6 +18,8 @@ rauxc auxc 0 1e12
 
 * CARRIER AT -1 DBFS OF THE HELD OUTPUT
 * amplitude = v(carrier_gain) * carrier_peak * R * Cf / (tone_gain * pattern_response), ramped in over 5 ns from t_carrier_on.
+* A second carrier of the same amplitude at another frequency is carrier_wave(hz).
 * The sfdr bench alters carrier_gain in the run after a fit, and the trim and power benches keep 1.
 vcarrier_gain carrier_gain 0 dc 1
-bcarrier vcarrier 0 v=v(carrier_gain)*carrier_peak*(v(auxr)/10u)*(1e-13/max(v(auxc),1m))/(tone_gain*pattern_response)*min(max((time-t_carrier_on)/5n,0),1)*sin(2*pi*tone_hz*(time-t0))
+.func carrier_wave(hz) {v(carrier_gain)*carrier_peak*(v(auxr)/10u)*(1e-13/max(v(auxc),1m))/(tone_gain*pattern_response)*min(max((time-t_carrier_on)/5n,0),1)*sin(2*pi*hz*(time-t0))}
+bcarrier vcarrier 0 v=carrier_wave(tone_hz)

@@ -29,7 +29,11 @@ xinvrst rst_n rstnn vdd 0 sg13g2_inv_1
 vbank_logic bank_logic 0 pulse(0 1 {t0-25p} 50p 50p {window-50p} {2*window})
 vdump_logic dump_logic 0 pulse(0 1 {t0-25p} 50p 50p 0.95n {window})
 vgate_logic gate_logic 0 pulse(0 1 {t0+16n-25p} 50p 50p 15.95n {window})
-vrst_logic rst_logic 0 pwl(0 0 {t_release-25p} 0 {t_release+25p} 1)
+* RST_N is released at t_release and pulsed low for t_pulse_width from t_pulse. The defaults put the pulse beyond any
+* run; a deck that wants it sets both after including this file, since the last .param wins.
+.param t_pulse=1 t_pulse_width=8n
+vrst_logic rst_logic 0 pwl(0 0 {t_release-25p} 0 {t_release+25p} 1 {t_pulse-25p} 1 {t_pulse+25p} 0
++ {t_pulse+t_pulse_width-25p} 0 {t_pulse+t_pulse_width+25p} 1)
 
 * INPUT, 50 OHM PER SIDE
 * The input common mode is 0.40 V at the 1.08 V supply, the top of the port's range, where the OTA tail has the least headroom.

@@ -1,5 +1,5 @@
 * DIGRA function, the deck that function.sp and function_cm.sp share: calibration, a gain probe, then
-* +FS +FS 0 -FS +FS 0 windows 25 % beyond full scale
+* +FS +FS 0 -FS +FS 0 windows 25 % beyond full scale, and a chopping burst at zero input
 
 .param t_release={t0+window+0.5n} t_ramp=0
 .include channel.inc
@@ -28,19 +28,31 @@ bprobe_level probe_level 0 v=vprobe
 * sets the summing nodes; in a run with chips high and the plus phase gated off as well, the operating point failed.
 * Then steady +1, but -1 from chip 1 of window 14, which gives the chip 1 edge that the dump margin is read against,
 * to the end of window 15.
-vchip_logic chip_logic 0 pwl(0 0 {t0-1n-25p} 0 {t0-1n+25p} 1
+vchip_steady chip_steady 0 pwl(0 0 {t0-1n-25p} 0 {t0-1n+25p} 1
 + {t0+14*window+1n-25p} 1 {t0+14*window+1n+25p} 0 {t0+16*window-25p} 0
 + {t0+16*window+25p} 1)
+
+* CHOPPING BURST
+* Chips 4 to 27 of window 18 alternate, 24 chip edges at zero input, while bank B holds window 17. burst_on steps
+* while the burst is low. The pins are read from burst_start to burst_stop, which leaves 2 ns after the last chip
+* edge for the delay of the chopper phases, and the same span of window 17, with steady chips, is their baseline.
+.param burst_start={t0+18*window+3.5n} burst_stop={t0+18*window+29n} baseline_start={t0+17*window+3.5n}
+vburst burst 0 pulse(0 1 {t0+18*window+4n-25p} 50p 50p 0.95n 2n)
+vburst_on burst_on 0 pwl(0 0 {burst_start} 0 {burst_start+1p} 1 {t0+18*window+27.5n} 1 {t0+18*window+27.5n+1p} 0)
+bchip_logic chip_logic 0 v=v(chip_steady)*(1-v(burst)*v(burst_on))
+bburst_start burst_start 0 v=burst_start
+bburst_stop burst_stop 0 v=burst_stop
+bbaseline_start baseline_start 0 v=baseline_start
 
 .control
 set num_threads=1
 save v(vdd) v(probe_level) v(held_a) v(held_b) v(done) v(rst_n) v(dump) v(chip) v(sum_diff) v(out_diff) v(holdap) v(holdan) v(holdbp) v(holdbn)
 + v(xdut.outp) v(xdut.outn) v(xdut.sp) v(xdut.gap) v(xdut.gbp) v(xdut.gcap) v(xdut.gcbp) v(xdut.dmp) v(xdut.gdo)
-+ v(xdut.gq1) v(xdut.gq2) v(xdut.gq3) v(xdut.gq4) v(inp) v(inn)
++ v(xdut.gq1) v(xdut.gq2) v(xdut.gq3) v(xdut.gq4) v(inp) v(inn) v(inp_drive) v(inn_drive) v(xdut.php) v(xdut.phm) v(burst_start) v(burst_stop) v(baseline_start)
 
 * GAIN PROBE
 stop when time > 357n
-tran 100p 607n
+tran 100p 608n
 meas tran probe_plus find v(held_b) at=350n
 meas tran probe_minus find v(held_a) at=356.5n
 meas tran probe_level find v(probe_level) at=1n
@@ -99,5 +111,11 @@ meas tran chip_1 when chip_gate=0.5 rise=1 from=450n to=453.5n
 meas tran bank_at_open find v(held_a) when dump_gate=0.5 fall=1 from=449n to=452.5n
 meas tran residual_after_fs find v(out_diff) when dump_gate=0.5 fall=1 from=449n to=452.5n
 meas tran residual_after_zero find v(out_diff) when dump_gate=0.5 fall=1 from=481n to=484.5n
+
+* PINS AND CHOPPER PHASES THROUGH THE BURST
+meas tran burst_start find v(burst_start) at=1n
+meas tran burst_stop find v(burst_stop) at=1n
+meas tran baseline_start find v(baseline_start) at=1n
+wrdata function_pins.txt v(inp_drive) v(inp) v(inn_drive) v(inn) v(xdut.php) v(xdut.phm) v(xdut.gq1) v(xdut.gq2) v(xdut.gq3) v(xdut.gq4)
 rusage all
 .endc

@@ -20,12 +20,19 @@
 .include stimuli/carrier.inc
 .include carrier.inc
 
-* CARRIER OFF FROM WINDOW 8
-vcarrier_gate carrier_gate 0 pwl(0 1 {t0+8*window-1n} 1 {t0+8*window} 0)
-bvdiff vdiff 0 v=v(vcarrier)*v(carrier_gate)
+* SECOND CARRIER
+* None unless the deck sets carrier2_hz (the second-carrier case of make trim-cases).
+.param carrier2_hz=0
+bcarrier2 vcarrier2 0 v=carrier_wave(carrier2_hz)
 
-* COMPARATOR INPUT
+* CARRIERS OFF FROM WINDOW carrier_off
+.param carrier_off=8
+vcarrier_gate carrier_gate 0 pwl(0 1 {t0+carrier_off*window-1n} 1 {t0+carrier_off*window} 0)
+bvdiff vdiff 0 v=(v(vcarrier)+v(vcarrier2))*v(carrier_gate)
+
+* COMPARATOR INPUT AND QUAD OUTPUTS
 bcomparator_in comparator_in 0 v=v(xdut.xcomparator.inp)-v(xdut.xcomparator.inn)
+bx_diff x_diff 0 v=v(xdut.xp)-v(xdut.xn)
 
 * FIGURES
 .meas tran t_done when v(done)='vdd/2' rise=1
@@ -36,7 +43,9 @@ bcomparator_in comparator_in 0 v=v(xdut.xcomparator.inp)-v(xdut.xcomparator.inn)
 .control
 set num_threads=1
 save v(comparator_in) v(xdut.stb) v(held_a) v(held_b) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
++ v(dump) v(bank) v(rst_n) v(x_diff) v(out_diff)
 tran 100p $&t_stop
 wrdata trim_logic.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready) v(xdut.stb) v(comparator_in) v(done)
+wrdata trim_nodes.txt v(dump) v(done) v(bank) v(rst_n) v(held_a) v(held_b) v(x_diff) v(out_diff)
 rusage all
 .endc

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from digra.channel import CARRIER_DBFS, FULL_SCALE_PEAK, WINDOW_S
+from digra.channel import CARRIER_DBFS, CHIP_S, FULL_SCALE_PEAK, WINDOW_S
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*(?:$|\s)")
@@ -206,8 +206,83 @@ def held_swing(held):
     return 2 * min(min(held[0], held[1], held[4]), -held[3])
 
 
+SOURCE_OHMS = 50  # RF source resistance of each input pin in the channel benches
+SWITCH_ON_V = 0.45  # gate above the pin at which a quad switch counts as conducting
+
+
+def span_integral(time, signal, start, stop):
+    """Integral of a sampled signal from start to stop, with both ends interpolated."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"the span {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, signal), grid))
+
+
+def phase_non_overlaps(time, plus, minus):
+    """At each chip edge, the time from the falling phase crossing half its swing to the other phase rising."""
+    edges = [(moment, "plus") for moment in crossings(time, plus, -1)] + [(moment, "minus") for moment in crossings(time, minus, -1)]
+    rises = {"plus": crossings(time, minus, 1), "minus": crossings(time, plus, 1)}
+    gaps = []
+    for fall, name in sorted(edges):
+        after = [rise for rise in rises[name] if rise > fall - 0.5e-9]
+        if not after or after[0] > fall + 0.5e-9:
+            raise MeasureError(f"no opposite phase edge within 0.5 ns of the fall at {fall:.4g} s")
+        gaps.append(after[0] - fall)
+    if not gaps:
+        raise MeasureError("the chopper phases never switched in the burst")
+    return gaps
+
+
+def both_on_time(time, pin, first_gate, second_gate):
+    """Time for which both quad switches of one pin are on, each gate SWITCH_ON_V above the pin."""
+    both = ((first_gate - pin) > SWITCH_ON_V) & ((second_gate - pin) > SWITCH_ON_V)
+    steps = np.diff(time)
+    return float(np.sum(steps[both[:-1] & both[1:]]))
+
+
+def chopping_burst(time, vectors, burst_start, burst_stop, baseline_start):
+    """Charge each pin gives per chip edge, the deepest pin excursion, and the chopper's non-overlap in a burst of
+    chip edges at zero input, against a span of the same length with steady chips.
+
+    vectors: INP drive, INP, INN drive, INN, PHP, PHM, GQ1, GQ2, GQ3, GQ4.
+    """
+    if len(vectors) != 10:
+        raise MeasureError(f"the pin table holds {len(vectors)} vectors, not 10")
+    inp_drive, inp, inn_drive, inn, plus, minus, gq1, gq2, gq3, gq4 = vectors
+    length = burst_stop - burst_start
+    baseline_stop = baseline_start + length
+    if not length > 0 or baseline_stop > burst_start:
+        raise MeasureError("the baseline must be a span of steady chips ahead of the burst")
+    burst = (time >= burst_start) & (time <= burst_stop)
+    edges = len(crossings(time[burst], plus[burst]))
+    if edges == 0 or edges != len(crossings(time[burst], minus[burst])):
+        raise MeasureError(f"the chopper phases switched unequally in the burst ({edges} PHP edges)")
+    charges, dips = [], []
+    for drive, pin in ((inp_drive, inp), (inn_drive, inn)):
+        current = (drive - pin) / SOURCE_OHMS
+        extra = span_integral(time, current, burst_start, burst_stop) - span_integral(time, current, baseline_start, baseline_stop)
+        charges.append(extra / edges)
+        steady = span_integral(time, pin - drive, baseline_start, baseline_stop) / length
+        dips.append(float(np.max(np.abs((pin - drive)[burst] - steady))))
+    gaps = phase_non_overlaps(time[burst], plus[burst], minus[burst])
+    overlap = max(both_on_time(time[burst], inp[burst], gq1[burst], gq3[burst]),
+                  both_on_time(time[burst], inn[burst], gq2[burst], gq4[burst]))
+    return {
+        "pin_charge_fc": 1e15 * worst_magnitude(*charges),
+        "pin_charge_inp_fc": 1e15 * charges[0],
+        "pin_charge_inn_fc": 1e15 * charges[1],
+        "pin_dip_mv": 1e3 * max(dips),
+        "chip_edges": edges,
+        "non_overlap_min_ps": 1e12 * min(gaps),
+        "non_overlap_max_ps": 1e12 * max(gaps),
+        "gate_overlap_ps": 1e12 * overlap / edges,
+    }
+
+
 def post_function(folder):
-    """Swing, calibration time, one-window memory, dump residual, summing-node error and chip-0 margins.
+    """Swing, calibration time, one-window memory, dump residual, summing-node error, chip-0 margins, and the pins
+    and chopper phases through the chopping burst.
 
     In a broken channel some measures fail (DONE never rises, the dump never opens). A figure that needs a failed
     measure is left out, with its name on stderr, so a row on it has no value and fails, and unmeasured_figures
@@ -243,6 +318,15 @@ def post_function(folder):
         "cpu_s": lambda: cpu_seconds(text),
     }
     figures, missing = {}, []
+    pins = Path(folder) / "function_pins.txt"
+    if not pins.is_file():
+        raise MeasureError(f"no {pins}")
+    time, vectors = columns(pins.read_text(), 10)
+    try:
+        figures.update(chopping_burst(time, vectors, found["burst_start"], found["burst_stop"], found["baseline_start"]))
+    except MeasureError as error:
+        # A channel whose quad does not chop leaves the burst figures out; unmeasured_figures counts them.
+        missing.append(f"chopping burst ({error})")
     for name, rule in rules.items():
         try:
             figures[name] = rule()
@@ -264,6 +348,7 @@ def trim_offsets(found):
     return {
         "offset_mv": 1e3 * worst_magnitude(held[1], held[2]),
         "offset_untrimmed_mv": 1e3 * abs(held[0]),
+        "bank_difference_mv": 1e3 * (held[1] - held[2]),
     }
 
 
@@ -286,12 +371,108 @@ def chip_terms(found):
     return {
         "offset_a_mv": 1e3 * lfsr["a"],
         "offset_b_mv": 1e3 * lfsr["b"],
-        "bank_difference_mv": 1e3 * (lfsr["a"] - lfsr["b"]),
         "offset_steady_mv": 1e3 * worst_magnitude(*steady.values()),
         "offset_pattern_mv": 1e3 * worst_magnitude(*pattern.values()),
         "lfsr_steady_mv": 1e3 * (mean(lfsr) - mean(steady)),
         "pattern_steady_mv": 1e3 * (mean(pattern) - mean(steady)),
     }
+
+
+INTEGRATION_CHIPS = 31  # chips 1 to 31 of a window reach the held sample
+
+
+def window_starts(time, dump):
+    """The start of each window, at each rising edge of DUMP."""
+    starts = crossings(time, dump, 1)
+    if len(starts) < 2:
+        raise MeasureError(f"found {len(starts)} DUMP rises, too few for a window")
+    return starts
+
+
+def window_mean(time, signal, start, end, first_chip=2):
+    """Mean of a signal over chips first_chip to 31 of the window from start to end."""
+    chip = (end - start) / 32
+    return span_integral(time, signal, start + first_chip * chip, end) / (end - start - first_chip * chip)
+
+
+def window_slope(time, signal, start, end, first_chip=2, last_chip=15):
+    """Least-squares slope of a signal over chips first_chip to last_chip of a window, before GATE lets the DAC in."""
+    chip = (end - start) / 32
+    inside = (time >= start + first_chip * chip) & (time < start + (last_chip + 1) * chip)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"too few points for a slope in the window at {start:.4g} s")
+    return float(np.polyfit(time[inside], signal[inside], 1)[0])
+
+
+NODE_VECTORS = ("dump", "done", "bank", "rst_n", "held_a", "held_b", "x_diff", "out_diff")  # trim_nodes.txt
+HELD_READ_S = 4e-9  # a held value is read this long before the end of the window that holds it
+
+
+def done_window(starts, time, done, windows_after):
+    """Index of the window in which DONE first rises; it must follow a whole calibration window and leave
+    windows_after whole windows before the end of the record."""
+    rises = crossings(time, done, 1)
+    if not rises:
+        raise MeasureError("DONE never rose")
+    index = max((number for number, start in enumerate(starts) if start <= rises[0]), default=-1)
+    if index < 1 or index + windows_after + 1 >= len(starts):
+        raise MeasureError(f"DONE rose in window {index} of {len(starts) - 1} whole windows, too near an end of the record")
+    return index
+
+
+def calibration_terms(time, nodes, windows_after=2):
+    """XP-XN and the integrator's slope in the last whole calibration window and in the windows after DONE's window.
+
+    DONE rises within a window that is partly calibration; the window before it is the last one integrated wholly
+    with CAL high, and the windows_after that follow DONE's window run with chips at the trimmed code. Returns the
+    calibration window's (mean XP-XN, slope) and a list of the same for each later window.
+    """
+    starts = window_starts(time, nodes["dump"])
+    first = done_window(starts, time, nodes["done"], windows_after)
+
+    def terms(index):
+        start, end = starts[index], starts[index + 1]
+        return window_mean(time, nodes["x_diff"], start, end), window_slope(time, nodes["out_diff"], start, end)
+
+    return terms(first - 1), [terms(first + 1 + offset) for offset in range(windows_after)]
+
+
+def held_after_done(time, nodes, windows_after=2):
+    """The held samples of the windows_after windows that follow DONE's window, each read on the bank that tracked
+    it (BANK high while bank A tracks), HELD_READ_S before the end of the next window."""
+    starts = window_starts(time, nodes["dump"])
+    first = done_window(starts, time, nodes["done"], windows_after)
+    held = []
+    for index in range(first + 1, first + 1 + windows_after):
+        length = starts[index + 1] - starts[index]
+        moment = starts[index + 1] + length - HELD_READ_S
+        if moment > time[-1]:
+            raise MeasureError(f"the record ends before the sample of window {index} is read")
+        bank = "held_a" if level_at(time, nodes["bank"], starts[index] + length / 2) else "held_b"
+        held.append(float(np.interp(moment, time, nodes[bank])))
+    return held
+
+
+def calibration_figures(calibration, operation, name="clean"):
+    """Figures that compare the last calibration window with windows of operation (mean over those windows)."""
+    x_cal, slope_cal = calibration
+    x_run = float(np.mean([x for x, _ in operation]))
+    slope_run = float(np.mean([slope for _, slope in operation]))
+    return {
+        "xdiff_cal_mv": 1e3 * x_cal,
+        f"xdiff_{name}_mv": 1e3 * x_run,
+        "slope_cal_mv_ns": 1e-6 * slope_cal,
+        f"slope_{name}_mv_ns": 1e-6 * slope_run,
+        f"cal_{name}_mv": 1e3 * (slope_run - slope_cal) * INTEGRATION_CHIPS * CHIP_S,
+    }
+
+
+def trim_nodes(folder):
+    data = Path(folder) / "trim_nodes.txt"
+    if not data.is_file():
+        raise MeasureError(f"no {data}")
+    time, vectors = columns(data.read_text(), len(NODE_VECTORS))
+    return time, dict(zip(NODE_VECTORS, vectors))
 
 
 def search_decisions(time, strobe, ready, decision, comparator_in, done, count=6):
@@ -360,12 +541,49 @@ def post_trim(folder):
     if lower is not None and upper is not None:
         figures["search_threshold_mv"] = 1e3 * (lower + upper) / 2
         figures["search_bracket_mv"] = 1e3 * (upper - lower)
+    node_time, nodes = trim_nodes(folder)
+    # The deck reads held_1 and held_2 at fixed times, which hold only if DONE came in the window the deck expects.
+    clean = held_after_done(node_time, nodes)
+    if max(abs(clean[0] - found["held_1"]), abs(clean[1] - found["held_2"])) > 50e-6:
+        raise MeasureError(f"the clean windows after DONE hold {clean}, not the deck's held_1 and held_2")
+    calibration, operation = calibration_terms(node_time, nodes)
+    figures.update(calibration_figures(calibration, operation))
     return figures
 
 
 def post_trim_chips(folder):
-    """post_trim, and the offsets after trim with LFSR chips, steady chips and the sfdr pattern (trim_chips.sp)."""
-    return {**post_trim(folder), **chip_terms(values(log(folder)))}
+    """post_trim, and the offsets after trim with LFSR chips, steady chips and the sfdr pattern (trim_chips.sp), with
+    XP-XN and the slope in the two windows of steady chips against the last calibration window."""
+    calibration, later = calibration_terms(*trim_nodes(folder), windows_after=6)
+    return {**post_trim(folder), **chip_terms(values(log(folder))),
+            **calibration_figures(calibration, later[2:4], "steady"),
+            **calibration_figures(calibration, later[4:6], "pattern")}
+
+
+def post_trim_case(folder):
+    """A trim run whose release, pulses or carriers move DONE: the offset after trim on the two windows after DONE's
+    window, the time from the last release of RST_N to DONE, the code, and the calibration terms."""
+    text = log(folder)
+    values(text)
+    node_time, nodes = trim_nodes(folder)
+    held = held_after_done(node_time, nodes)
+    releases = crossings(node_time, nodes["rst_n"], 1)
+    done = crossings(node_time, nodes["done"], 1)
+    if not releases or not done or releases[-1] > done[0]:
+        raise MeasureError("no release of RST_N ahead of DONE")
+    data = Path(folder) / "trim_logic.txt"
+    if not data.is_file():
+        raise MeasureError(f"no {data}")
+    time, (*bits, gate, _, _, _, _, _) = columns(data.read_text(), 12)
+    return {
+        "offset_mv": 1e3 * worst_magnitude(*held),
+        "offset_first_mv": 1e3 * held[0],
+        "offset_second_mv": 1e3 * held[1],
+        "cal_periods": periods(releases[-1], done[0], WINDOW_S),
+        "trim_code": final_code(bits, float(np.max(gate))),
+        **calibration_figures(*calibration_terms(node_time, nodes)),
+        "cpu_s": cpu_seconds(text),
+    }
 
 
 def trim_code(found):
@@ -537,7 +755,7 @@ def post_cpu(folder):
     return {"cpu_s": cpu_seconds(log(folder))}
 
 
-POSTS = {"cpu": post_cpu, "sfdr": post_sfdr, "function": post_function, "trim": post_trim, "trim_chips": post_trim_chips, "power": post_power,
+POSTS = {"cpu": post_cpu, "sfdr": post_sfdr, "function": post_function, "trim": post_trim, "trim_chips": post_trim_chips, "trim_case": post_trim_case, "power": post_power,
          "startup_cal": post_startup_cal, "comparator": post_comparator, "dac": post_dac}
 
 

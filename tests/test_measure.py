@@ -121,7 +121,13 @@ def function_log(folder, held=(0.5, 0.5004, 0.001, -0.499, 0.5001, 0.0012), time
     lines += [f"ramp_max_{index} = {0.002 * (index + 1)}" for index in range(4)]
     lines += [f"ramp_min_{index} = {-0.001 * (index + 1)}" for index in range(4)]
     lines += [f"{name} = {value:.6e}" for name, value in times.items()]
+    lines += ["burst_start = 3.05e-08", "burst_stop = 3.95e-08", "baseline_start = 1e-08"]
     write_log(folder, [line for line in lines if line.split(" =")[0] not in drop])
+    write_pin_table(folder, *burst_record())
+
+
+def write_pin_table(folder, time, vectors):
+    write_table(folder / "function_pins.txt", time, vectors)
 
 
 def test_post_function(tmp_path):
@@ -140,6 +146,8 @@ def test_post_function(tmp_path):
     assert figures["open_margin_ns"] == pytest.approx(0.10)
     assert figures["chip1_margin_ns"] == pytest.approx(0.35)
     assert figures["hold_skew_ps"] == pytest.approx(20.0)
+    assert figures["pin_charge_fc"] == pytest.approx(60, rel=0.02)
+    assert figures["non_overlap_max_ps"] == pytest.approx(30, abs=2)
     assert figures["cpu_s"] == 30
 
 
@@ -202,6 +210,24 @@ def test_post_function_counts_no_miss_in_a_whole_log(tmp_path):
     assert measure.post_function(tmp_path)["unmeasured_figures"] == 0
 
 
+def test_post_function_counts_a_burst_without_chopping(tmp_path):
+    function_log(tmp_path)
+    time, vectors = burst_record()
+    vectors[4] = np.full_like(time, 1.2)
+    write_pin_table(tmp_path, time, vectors)
+    figures = measure.post_function(tmp_path)
+    assert "pin_charge_fc" not in figures
+    assert figures["unmeasured_figures"] == 1
+    assert figures["held_vppd"] == pytest.approx(0.998)
+
+
+def test_post_function_needs_its_pin_table(tmp_path):
+    function_log(tmp_path)
+    (tmp_path / "function_pins.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.post_function(tmp_path)
+
+
 def test_post_function_without_a_held_window(tmp_path):
     function_log(tmp_path, drop=("held_3",))
     (tmp_path / "run.log").write_text((tmp_path / "run.log").read_text() + " meas tran held_3 find v(held_b) at=542n failed!\n")
@@ -239,10 +265,42 @@ def trim_table(search=SEARCH, window=32e-9):
     return time, [code_bit, quiet, quiet, quiet, quiet, quiet, gate, decision, ready, strobe, comparator_in, done]
 
 
-def write_trim_table(folder, search=SEARCH):
-    time, vectors = trim_table(search)
+def write_table(path, time, vectors):
     rows = [" ".join(f"{moment:.6e} {vector[index]:.6e}" for vector in vectors) for index, moment in enumerate(time)]
-    (folder / "trim_logic.txt").write_text("\n".join(rows) + "\n")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_trim_table(folder, search=SEARCH):
+    write_table(folder / "trim_logic.txt", *trim_table(search))
+    write_table(folder / "trim_nodes.txt", *node_table())
+
+
+def node_table(done_window=7, windows=15, x_levels=None, slopes=None, held=None, release=33.5e-9, window=32e-9):
+    """DUMP high for the first chip of each window, BANK high in even windows, RST_N released at release, DONE
+    rising 4 ns into done_window, each window's sample held on its bank through the next window (held maps window
+    to value; by default window 8 holds 0.8 mV and window 9 -1.1 mV), and XP-XN and a ramp of the integrator output
+    of a given level and slope in each window (calibration: -0.36 mV and 0.62 mV/ns; later windows: +1.2 mV and
+    0.76 mV/ns)."""
+    x_levels, slopes = x_levels or {}, slopes or {}
+    held = held if held is not None else {8: 0.8e-3, 9: -1.1e-3}
+    time = np.arange(0, windows * window + 5e-9, 0.1e-9)
+    index = np.floor(time / window).astype(int)
+    phase = time - index * window
+    dump = np.where(phase < 1e-9, 1.2, 0.0)
+    bank = np.where(index % 2 == 0, 1.2, 0.0)
+    rst_n = np.where(time > release, 1.2, 0.0)
+    done = np.where(time > done_window * window + 4e-9, 1.2, 0.0)
+    sample = np.array([held.get(k - 1, 0.05) for k in index])
+    held_a = np.where(index % 2 == 1, sample, 0.2)
+    held_b = np.where(index % 2 == 0, sample, -0.2)
+    x_diff = np.array([x_levels.get(k, -0.36e-3 if k <= done_window - 1 else 1.2e-3) for k in index])
+    slope = np.array([slopes.get(k, 0.62e6 if k <= done_window - 1 else 0.76e6) for k in index])
+    out_diff = slope * np.maximum(phase - 1e-9, 0)
+    return time, [dump, done, bank, rst_n, held_a, held_b, x_diff, out_diff]
+
+
+def nodes_of(vectors):
+    return dict(zip(measure.NODE_VECTORS, vectors))
 
 
 def test_post_trim(tmp_path):
@@ -254,6 +312,82 @@ def test_post_trim(tmp_path):
     assert figures["trim_margin_ns"] == pytest.approx(48.0 - 40.2, abs=0.06)
     assert figures["dec_ready_lead_ns"] == pytest.approx(37.0 - 36.0, abs=0.06)
     assert figures["trim_code"] == 1
+    assert figures["bank_difference_mv"] == pytest.approx(1.9)
+    assert figures["xdiff_cal_mv"] == pytest.approx(-0.36, rel=0.01)
+    assert figures["xdiff_clean_mv"] == pytest.approx(1.2, rel=0.01)
+    assert figures["slope_cal_mv_ns"] == pytest.approx(0.62, rel=0.01)
+    assert figures["slope_clean_mv_ns"] == pytest.approx(0.76, rel=0.01)
+    assert figures["cal_clean_mv"] == pytest.approx(0.14 * 31, rel=0.01)
+
+
+def test_calibration_terms_pick_the_windows_around_done():
+    time, vectors = node_table(x_levels={5: 9e-3, 6: -0.5e-3, 7: 9e-3, 8: 0.2e-3, 9: 0.4e-3, 10: 9e-3},
+                               slopes={6: 0.9e6, 8: 0.5e6, 9: 0.3e6})
+    calibration, later = measure.calibration_terms(time, nodes_of(vectors))
+    assert calibration == (pytest.approx(-0.5e-3, rel=0.01), pytest.approx(0.9e6, rel=0.01))
+    assert later[0] == (pytest.approx(0.2e-3, rel=0.02), pytest.approx(0.5e6, rel=0.01))
+    assert later[1] == (pytest.approx(0.4e-3, rel=0.02), pytest.approx(0.3e6, rel=0.01))
+    figures = measure.calibration_figures(calibration, later)
+    assert figures["xdiff_clean_mv"] == pytest.approx(0.3, rel=0.02)
+    assert figures["cal_clean_mv"] == pytest.approx((0.4 - 0.9) * 31, rel=0.01)
+    time, vectors = node_table(done_window=9)
+    calibration, later = measure.calibration_terms(time, nodes_of(vectors))
+    assert calibration[0] == pytest.approx(-0.36e-3, rel=0.01) and len(later) == 2
+
+
+def test_held_after_done_follows_the_bank():
+    time, vectors = node_table()
+    assert measure.held_after_done(time, nodes_of(vectors)) == [pytest.approx(0.8e-3), pytest.approx(-1.1e-3)]
+    time, vectors = node_table(done_window=8, held={9: 2.5e-3, 10: -0.3e-3})
+    assert measure.held_after_done(time, nodes_of(vectors)) == [pytest.approx(2.5e-3), pytest.approx(-0.3e-3)]
+    short = time < 11 * 32e-9 + 20e-9
+    with pytest.raises(measure.MeasureError):
+        measure.held_after_done(time[short], {name: vector[short] for name, vector in nodes_of(vectors).items()})
+
+
+def test_calibration_terms_refuse_a_record_without_room():
+    time, vectors = node_table()
+    nodes = nodes_of(vectors)
+    with pytest.raises(measure.MeasureError):
+        measure.calibration_terms(time, dict(nodes, done=np.zeros_like(time)))
+    with pytest.raises(measure.MeasureError):
+        measure.calibration_terms(time, dict(nodes, dump=np.zeros_like(time)))
+    for late in (0, 13):
+        late_time, vectors = node_table(done_window=late)
+        with pytest.raises(measure.MeasureError):
+            measure.calibration_terms(late_time, nodes_of(vectors))
+
+
+def test_post_trim_refuses_a_deck_out_of_step(tmp_path):
+    write_log(tmp_path, TRIM_LOG)
+    write_trim_table(tmp_path)
+    write_table(tmp_path / "trim_nodes.txt", *node_table(done_window=8, held={9: 0.8e-3, 10: -1.1e-3}))
+    assert measure.post_trim(tmp_path)["offset_mv"] == pytest.approx(1.1)
+    write_table(tmp_path / "trim_nodes.txt", *node_table(done_window=8))
+    with pytest.raises(measure.MeasureError):
+        measure.post_trim(tmp_path)
+
+
+def test_post_trim_case(tmp_path):
+    write_log(tmp_path, [])
+    write_trim_table(tmp_path)
+    write_table(tmp_path / "trim_nodes.txt", *node_table(done_window=8, held={9: -2.5e-3, 10: 0.3e-3}, release=50e-9))
+    figures = measure.post_trim_case(tmp_path)
+    assert figures["offset_mv"] == pytest.approx(2.5)
+    assert figures["offset_first_mv"] == pytest.approx(-2.5)
+    assert figures["cal_periods"] == pytest.approx((8 * 32 + 4 - 50) / 32, abs=0.01)
+    assert figures["xdiff_cal_mv"] == pytest.approx(-0.36, rel=0.01)
+    write_table(tmp_path / "trim_nodes.txt", *node_table(done_window=8, release=270e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.post_trim_case(tmp_path)
+
+
+def test_post_trim_needs_its_node_table(tmp_path):
+    write_log(tmp_path, TRIM_LOG)
+    write_trim_table(tmp_path)
+    (tmp_path / "trim_nodes.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.post_trim(tmp_path)
 
 
 def test_post_trim_chip_terms(tmp_path):
@@ -268,6 +402,8 @@ def test_post_trim_chip_terms(tmp_path):
     assert figures["offset_pattern_mv"] == pytest.approx(1.5)
     assert figures["lfsr_steady_mv"] == pytest.approx(-0.15 - 0.1)
     assert figures["pattern_steady_mv"] == pytest.approx(-0.7 - 0.1)
+    assert figures["xdiff_steady_mv"] == pytest.approx(1.2, rel=0.01)
+    assert figures["cal_steady_mv"] == pytest.approx(0.14 * 31, rel=0.01)
     assert "offset_steady_mv" not in measure.post_trim(tmp_path)
     write_log(tmp_path, [line for line in CHIPS_LOG if not line.startswith("pattern_a")])
     with pytest.raises(KeyError):
@@ -540,3 +676,76 @@ def test_settling_times_refuses_an_open_pulse():
     gate[time > 15e-9] = 1.2
     with pytest.raises(measure.MeasureError):
         measure.settling_times(time, gate, current, 50e-9)
+
+
+# CHOPPING BURST
+def burst_record(inp_charge=60e-15, inn_charge=40e-15, plus_gap=30e-12, minus_gap=20e-12, gate_lead=0.0):
+    """Pins behind 50 ohm with 10 uA of steady current and a 100 ps triangle of known charge at each of 8 chip edges
+    from 31 to 38 ns; PHP falls at odd ns and PHM rises plus_gap later, PHM falls at even ns and PHP rises minus_gap
+    later. The PHM-side gates rise gate_lead early."""
+    time = np.arange(0, 45e-9, 1e-12)
+    edges = [31e-9 + index * 1e-9 for index in range(8)]
+    plus = np.where(time < 31e-9, 1.2, 0.0)
+    minus = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        if index % 2 == 0:
+            minus[time >= edge + plus_gap] = 1.2
+            plus[time >= edge] = 0.0
+        else:
+            plus[time >= edge + minus_gap] = 1.2
+            minus[time >= edge] = 0.0
+    def pulses(charge):
+        current = np.full_like(time, 10e-6)
+        for edge in edges:
+            shape = np.clip(1 - np.abs(time - edge - 50e-12) / 50e-12, 0, None)
+            current += shape * charge / 50e-12
+        return current
+    drive = np.full_like(time, 0.35)
+    inp, inn = drive - 50 * pulses(inp_charge), drive - 50 * pulses(inn_charge)
+    shifted = np.interp(time + gate_lead, time, minus)
+    gates = [inp + plus, inn + plus, inp + shifted, inn + shifted]
+    return time, [drive, inp, drive, inn, plus, minus, *gates]
+
+
+def test_chopping_burst_known_answer():
+    time, vectors = burst_record()
+    figures = measure.chopping_burst(time, vectors, 30.5e-9, 39.5e-9, 10e-9)
+    assert figures["chip_edges"] == 8
+    assert figures["pin_charge_inp_fc"] == pytest.approx(60, rel=0.01)
+    assert figures["pin_charge_inn_fc"] == pytest.approx(40, rel=0.01)
+    assert figures["pin_charge_fc"] == pytest.approx(60, rel=0.01)
+    assert figures["pin_dip_mv"] == pytest.approx(60, rel=0.02)
+    assert figures["non_overlap_min_ps"] == pytest.approx(20, abs=1)
+    assert figures["non_overlap_max_ps"] == pytest.approx(30, abs=1)
+    assert figures["gate_overlap_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_chopping_burst_worst_pin_in_either_order():
+    time, vectors = burst_record(inp_charge=40e-15, inn_charge=-70e-15)
+    figures = measure.chopping_burst(time, vectors, 30.5e-9, 39.5e-9, 10e-9)
+    assert figures["pin_charge_fc"] == pytest.approx(70, rel=0.01)
+    assert figures["pin_charge_inn_fc"] == pytest.approx(-70, rel=0.01)
+    assert figures["pin_dip_mv"] == pytest.approx(70, rel=0.02)
+    time, vectors = burst_record(plus_gap=45e-12, minus_gap=25e-12)
+    figures = measure.chopping_burst(time, vectors, 30.5e-9, 39.5e-9, 10e-9)
+    assert figures["non_overlap_min_ps"] == pytest.approx(25, abs=1)
+    assert figures["non_overlap_max_ps"] == pytest.approx(45, abs=1)
+
+
+def test_chopping_burst_gate_overlap():
+    # PHM-side gates rising 80 ps early overlap the PHP-side gates by 80 ps less the phase gap at the PHP falls
+    time, vectors = burst_record(gate_lead=80e-12)
+    figures = measure.chopping_burst(time, vectors, 30.5e-9, 39.5e-9, 10e-9)
+    assert figures["gate_overlap_ps"] == pytest.approx((80 - 30) / 2, abs=2)
+
+
+def test_chopping_burst_refuses_bad_input():
+    time, vectors = burst_record()
+    with pytest.raises(measure.MeasureError):
+        measure.chopping_burst(time, vectors[:9], 30.5e-9, 39.5e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.chopping_burst(time, vectors, 30.5e-9, 39.5e-9, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.chopping_burst(time, vectors, 40.5e-9, 44.5e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.chopping_burst(time, vectors, 30.5e-9, 50e-9, 10e-9)
