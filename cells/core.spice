@@ -7,8 +7,14 @@ XMQ3 XN GQ3 INP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.84p ad=4.56p ps=38.28u 
 XMQ4 XP GQ4 INN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u $ as XMQ1
 
 * CALIBRATION SHORT
-XMCP XP CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.76p ps=2.38u pd=4.76u $ holds XP against leakage only
-XMCN XN CALD VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.76p ps=2.38u pd=4.76u $ as XMCP
+* A bridge from CP to CN, behind an rppd on each side, gives each X node about the 80 ohm of the operating path for a
+* differential current. At L 0.45 the bridge's on-resistance changes 1.7 times from ff_hot at 0.30 V to ss_cold at
+* 0.40 V, against 6.8 times at L 0.13, where the threshold is higher.
+XRCP XP CP VSS rppd w=6u l=0.62u b=0 m=1 $ 38.5 ohm at tt, about half the path
+XRCN XN CN VSS rppd w=6u l=0.62u b=0 m=1 $ as XRCP
+XMCS CP CALD CN VSS sg13_lv_nmos w=33u l=0.45u ng=11 as=6.27p ad=6.27p ps=37.18u pd=37.18u $ 75 ohm at tt and 0.35 V, 36 per side with XMCP; 14 % over the path at ss_cold and 0.40 V
+XMCP CP CALD VCMI VSS sg13_lv_nmos w=3u l=0.45u ng=1 as=1.14p ad=0.57p ps=6.76u pd=3.38u $ holds the common mode at VCMI, an end finger of the bridge
+XMCN CN CALD VCMI VSS sg13_lv_nmos w=3u l=0.45u ng=1 as=1.14p ad=0.57p ps=6.76u pd=3.38u $ as XMCP
 
 * BANK A
 XMAP HOLDAP GAP OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=3.04p ad=3.04p ps=17.52u pd=17.52u $ 90 ohm at 0.8 V and ss_cold, so the dump clears the new bank

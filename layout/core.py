@@ -12,15 +12,17 @@ import gdstk
 # switches are drawn as two mirrored halves, so their finger counts must be even.
 SIZES = {
     "chopper": (24.0, 4, 0.13),  # XMQ1 to XMQ4
-    "cal": (2.0, 1, 0.13),  # XMCP, XMCN
+    "short": (33.0, 11, 0.45),  # XMCS; XMCP and XMCN are one finger each of the same width and length
     "bank": (12.0, 3, 0.13),  # XMAP, XMAN, XMBP, XMBN
     "clear": (24.0, 4, 0.13),  # XMCA and XMCA2, XMCB and XMCB2, one half each
 }
 DUMMY_FINGERS = 2  # at each end of the chopper row, with the chopper's finger
+RESISTOR = (6.0, 0.62)  # XRCP, XRCN: rppd width and length (um)
 CAP_SIDE = 25.82  # cap_cmim w = l, 1 pF
 
 # LAYERS
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+SAL_BLOCK, POLY_RES, EXT_BLOCK = (28, 0), (128, 0), (111, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 MIM, VMIM, TOP_VIA, TOP_METAL = (36, 0), (129, 0), (125, 0), (126, 0)
@@ -43,6 +45,7 @@ ISLAND_GAP = 1500
 ROW_GAP = 1000
 CAP_GAP = 2000
 CENTRE_GAP = 6000  # between banks A and B, to keep HOLDAN and HOLDBN apart
+RESISTOR_GAP = 700  # from the dummies' ties to the rppd of the CAL short
 RING = 2000  # from the drawn circuit to the substrate ring
 WELL, WELL_TAP = 2000, 1000
 
@@ -181,6 +184,27 @@ def capacitor(drawing, x0, y0):
     drawing.box(TOP_METAL, x0 + start, y0 + start, x0 + end, y0 + end)
 
 
+def resistor(drawing, x0, y0):
+    """rppd of size RESISTOR, body from (x0, y0) with the current along y, laid out as the kit's PCell lays it out but
+    with single contacts in place of its contact bars. Returns the heights of the bottom and top heads."""
+    width, length = nm(RESISTOR[0]), nm(RESISTOR[1])
+    x1, y1 = x0 + width, y0 + length
+    drawing.box(POLY_RES, x0, y0, x1, y1)
+    drawing.box(SAL_BLOCK, x0 - 200, y0, x1 + 200, y1)
+    drawing.box(PSD, x0 - 180, y0 - 610, x1 + 180, y1 + 610)
+    # Magic finds the body only under EXTBlock.
+    drawing.box(EXT_BLOCK, x0 - 180, y0 - 610, x1 + 180, y0)
+    drawing.box(EXT_BLOCK, x0 - 200, y0, x1 + 200, y1)
+    drawing.box(EXT_BLOCK, x0 - 180, y1, x1 + 180, y1 + 610)
+    drawing.box(POLY, x0, y0 - 430, x1, y0)
+    drawing.box(POLY, x0, y1, x1, y1 + 430)
+    heads = (y0 - 280, y1 + 280)
+    for y in heads:
+        drawing.contacts(x0 + 70, y - CUT // 2, x1 - 70, y + CUT // 2)
+        drawing.box(METAL[1], x0 + 20, y - 150, x1 - 20, y + 150)
+    return heads
+
+
 def bank(drawing, names):
     """Bank A, left of the centre line. Bank B is its mirror image."""
     hold_p, hold_n, out_p, out_n = names["HOLDP"], names["HOLDN"], names["OUTP"], names["OUTN"]
@@ -268,6 +292,43 @@ def alternate(first, second, count):
     return [first if k % 2 == 0 else second for k in range(count + 1)]
 
 
+def cal_short(drawing, inner):
+    """CAL short below the chopper row: a bridge from CP to CN with an anchor finger to VCMI at each end, and the
+    rppd from XP to CP and from XN to CN, their inner edges at x = -inner and inner."""
+    bridge = SIZES["short"][1]
+    assert bridge % 2, "the bridge is its own mirror image only with an odd finger count"
+    strips = ["VCMI"] + ["CP", "CN"] * ((bridge + 1) // 2) + ["VCMI"]
+    width = (bridge + 2) * (STRIP + finger("short")[1]) + STRIP
+    island = Island(drawing, -width // 2, BASE, "short", ["CALD"] * (bridge + 2), strips)
+
+    # TRACKS OVER THE BRIDGE
+    # VCMI runs below CP and above CN, so the two sides have the same neighbours.
+    assert island.finger >= 2100, "the CAL short's fingers are too short for its tracks"
+    middle = BASE + island.finger // 2 // 5 * 5
+    levels = {"VCMI": (middle - 750, middle + 750), "CP": middle - 250, "CN": middle + 250}
+    for y in levels["VCMI"]:
+        drawing.track(2, y, island.x0, island.x1)
+        island.taps(drawing, y, "VCMI")
+    drawing.square(VIA[1], 0, island.bar, VIA_CUT)
+    drawing.track(2, island.bar, island.x0, island.x1)
+
+    # RESISTORS
+    # Each body's bottom head lies midway between the CP and CN tracks. The top heads take the X trunks.
+    body = middle + 280
+    heads = {}
+    for net, side in (("CP", -1), ("CN", 1)):
+        x0 = -inner - nm(RESISTOR[0]) if side < 0 else inner
+        bottom, top = resistor(drawing, x0, body)
+        stub = -inner - 145 if side < 0 else inner + 145
+        drawing.box(METAL[1], stub - 145, min(bottom, levels[net]) - 145, stub + 145, max(bottom, levels[net]) + 145)
+        drawing.square(VIA[1], stub, levels[net], VIA_CUT)
+        far = island.x1 if side < 0 else island.x0
+        drawing.track(2, levels[net], min(stub - 145, far), max(stub + 145, far))
+        island.taps(drawing, levels[net], net)
+        heads["XP" if side < 0 else "XN"] = top
+    return {"heads": heads, "top": island.top, "CALD": island.bar, "VCMI": levels["VCMI"][0]}
+
+
 def chopper(drawing):
     """Chopper row and the CAL short below it. The row is its own mirror image."""
     fingers = SIZES["chopper"][1]
@@ -288,24 +349,11 @@ def chopper(drawing):
     widths = [len(gates) * pitch + STRIP for gates, _ in plan]
     total = sum(widths) + ROW_GAP * (len(plan) - 1)
 
-    # CAL SHORT: XMCP AND XMCN SHARE THEIR VCMI STRIP
-    count = SIZES["cal"][1]
-    if count % 2:
-        strips = alternate("XP", "VCMI", count) + alternate("XN", "VCMI", count)[::-1][1:]
-    else:
-        strips = alternate("VCMI", "XP", count) + alternate("VCMI", "XN", count)[1:]
-    cal_width = 2 * count * (STRIP + finger("cal")[1]) + STRIP
-    cal = Island(drawing, -cal_width // 2, BASE, "cal", ["CALD"] * 2 * count, strips)
-    cal_low = BASE + cal.finger // 20 * 5
-    cal_high = BASE + 3 * cal.finger // 20 * 5
-    drawing.square(VIA[1], 0, cal.bar, VIA_CUT)
-    drawing.track(2, cal.bar, min(-300, cal.x0), max(300, cal.x1))
-    common = [x for x, name in cal.strips if name == "VCMI"]
-    drawing.track(2, cal_low, min(common) - 300, max(common) + 300)
-    cal.taps(drawing, cal_low, "VCMI")
+    # CAL SHORT
+    short = cal_short(drawing, total // 2 + RESISTOR_GAP)
 
     # ROW AND ITS TIE
-    tie_base = cal.top + 1100
+    tie_base = short["top"] + 1100
     row_base = tie_base + TIE + 820
     drawing.tie(-total // 2, tie_base, total // 2, tie_base + TIE)
     x = -total // 2
@@ -343,13 +391,8 @@ def chopper(drawing):
     top = row[0].top + 4800
     for net, trunk in trunks.items():
         if net.startswith("X"):
-            side = 1 if trunk > 0 else -1
-            xs = [x for x, name in cal.strips if name == net]
-            far = (min(xs) if trunk > 0 else max(xs)) - side * STRIP_METAL // 2
-            drawing.track(2, cal_high, trunk + side * TRUNK // 2, far)
-            cal.taps(drawing, cal_high, net)
-            drawing.square(VIA[2], trunk, cal_high, VIA_CUT)
-            drawing.column(3, trunk, cal_high - 200, max(levels[net]) + 200)
+            drawing.stack(trunk, short["heads"][net], 1, 3)
+            drawing.column(3, trunk, short["heads"][net] - 200, max(levels[net]) + 200)
         else:
             drawing.column(3, trunk, min(levels[net]) - 200, top)
 
@@ -376,7 +419,7 @@ def chopper(drawing):
         gate_ends[net] = (span[0] + 300, y)
     for end in (islands[0], islands[-1]):
         drawing.box(METAL[1], end.x0, end.top, end.x1, row[0].top + len(gate_order) * 600 + TRACK)
-    return {"trunks": trunks, "top": top, "gates": gate_ends, "cal": cal, "cal_levels": (cal_low, cal_high)}
+    return {"trunks": trunks, "top": top, "gates": gate_ends, "short": short}
 
 
 def rings(drawing, x0, y0, x1, y1):
@@ -441,11 +484,11 @@ def core():
     top.label(4, "OUTP", 0, OUTP_BUS)
     top.label(4, "OUTN", 0, OUTN_BUS)
     for net, x in row["trunks"].items():
-        top.label(3, net, x, row["top"] - 300 if net.startswith("IN") else row["cal_levels"][1])
+        top.label(3, net, x, row["top"] - 300 if net.startswith("IN") else row["short"]["heads"][net])
     for net, (x, y) in row["gates"].items():
         top.label(2, net, x, y)
-    top.label(2, "CALD", 0, row["cal"].bar)
-    top.label(2, "VCMI", 0, row["cal_levels"][0])
+    top.label(2, "CALD", 0, row["short"]["CALD"])
+    top.label(2, "VCMI", 0, row["short"]["VCMI"])
     top.label(1, "VSS", 0, y0 + TIE // 2)
     top.label(1, "VDD", 0, outline[1] + WELL // 2)
 
