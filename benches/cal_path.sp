@@ -10,8 +10,9 @@ vdd vdd 0 {vdd}
 .csparam itest=itest t_step=t_step t_cal=t_cal t_p=t_p t_m=t_m t_stop=t_stop
 
 * CALD AND THE CHOPPER PHASES THROUGH KIT INVERTERS
+* Phase P starts as CAL falls, as the clocking cell starts it, so the X nodes never float.
 vcal_logic cal_logic 0 pwl(0 1 {t_cal_end} 1 {t_cal_end+t_edge} 0)
-vphp_logic php_logic 0 pwl(0 0 {t_cal_end+0.5n} 0 {t_cal_end+0.5n+t_edge} 1 {t_swap} 1 {t_swap+t_edge} 0)
+vphp_logic php_logic 0 pwl(0 0 {t_cal_end} 0 {t_cal_end+t_edge} 1 {t_swap} 1 {t_swap+t_edge} 0)
 vphm_logic phm_logic 0 pwl(0 0 {t_swap+0.5n} 0 {t_swap+0.5n+t_edge} 1)
 bcaln caln 0 v=v(vdd)*(1-v(cal_logic))
 xinvcal cald caln vdd 0 sg13g2_inv_2

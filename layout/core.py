@@ -326,7 +326,8 @@ def cal_short(drawing, inner):
         drawing.track(2, levels[net], min(stub - 145, far), max(stub + 145, far))
         island.taps(drawing, levels[net], net)
         heads["XP" if side < 0 else "XN"] = top
-    return {"heads": heads, "top": island.top, "CALD": island.bar, "VCMI": levels["VCMI"][0]}
+    reach = (inner + 300, inner + nm(RESISTOR[0]) - 300)  # where a via stack lands on a head
+    return {"heads": heads, "reach": reach, "top": island.top, "CALD": island.bar, "VCMI": levels["VCMI"][0]}
 
 
 def chopper(drawing):
@@ -391,6 +392,7 @@ def chopper(drawing):
     top = row[0].top + 4800
     for net, trunk in trunks.items():
         if net.startswith("X"):
+            assert short["reach"][0] <= abs(trunk) <= short["reach"][1], "the X trunks miss the heads of the rppd"
             drawing.stack(trunk, short["heads"][net], 1, 3)
             drawing.column(3, trunk, short["heads"][net] - 200, max(levels[net]) + 200)
         else:
