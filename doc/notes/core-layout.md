@@ -1,6 +1,6 @@
 # Drawn core
 
-The core cell (chopper quad, CAL short, hold banks A and B with their clear switches) is drawn by `layout/core.py`, a gdstk script that places and wires every shape itself. `make gds` writes `build/gds/core.gds`, which `signoff/core.toml` names as the layout, and `make layout-png` renders `doc/core-layout.png` from it. The switch sizes sit in one table at the top of the script and must agree with `cells/core.spice`, which LVS checks. The chopper and clear switches are drawn in two halves, so their finger counts must stay even. A chopper half of an odd finger count ends on its X strip, so each half then gets an active area of its own. The CAL short takes any finger count, and the tracks over the switches follow the finger widths.
+The core cell (chopper quad, CAL short, hold banks A and B with their clear switches) is drawn by `layout/core.py`, a gdstk script that places and wires every shape itself. `make gds` writes `build/gds/core.gds`, which `signoff/core.toml` names as the layout, and `make layout-png` renders `doc/core-layout.png` from it. The switch sizes sit in one table at the top of the script and must agree with `cells/core.spice`, which LVS checks. The chopper and clear switches are drawn in two halves, so their finger counts must stay even. A chopper half of an odd finger count ends on its X strip, so each half then gets an active area of its own. The bridge of the CAL short needs an odd finger count, so that it is its own mirror image with CP and CN exchanged, and the tracks over the switches follow the finger widths.
 
 ## Floor plan
 
@@ -11,7 +11,10 @@ The chopper row sits above the centre line with the CAL short below it:
 - sixteen 6 um fingers in four active areas, ordered Q1 Q3 Q2 Q4 Q4 Q2 Q3 Q1 with two fingers each, so the centroid of every switch is the centre of the row
 - each X strip lies between two fingers of one switch and each input strip is shared, so XP and XN have four inner strips each
 - a two-finger dummy on VSS at each end, at the same spacing as the active areas
-- the CAL short as one active area, XP, VCMI and XN strips with two CALD gates
+- the CAL short as one active area of CALD gates, its strips VCMI, then CP and CN alternating, then VCMI, so the end fingers are the anchors XMCP and XMCN and the rest is the bridge XMCS
+- an rppd on each side of the CAL short, outside the dummies' ties, whose top heads take the X trunks and whose bottom heads take the CP and CN tracks
+
+Four M2 tracks run over the bridge: VCMI, CP, CN and VCMI again, so CP and CN each have VCMI on one side and each other on the other. The CP track runs from its rppd to the far end of the bridge and the CN track likewise, so both have the same length. The rppd are drawn as the kit's PCell draws them, with EXTBlock, but with single contacts in place of contact bars.
 
 Every M2 track over the row runs its full width, and grounded tracks separate the X tracks from each other and from the input tracks (see the note on the chopper wiring).
 
@@ -24,7 +27,7 @@ Every port is labelled in the top cell on the metal named here.
 | Ports | Metal | Where |
 |---|---|---|
 | INP, INN | Metal3 | trunks left and right of the chopper row, up to the top |
-| XP, XN | Metal3 | trunks left and right of the chopper row, down to the CAL short |
+| XP, XN | Metal3 | trunks left and right of the chopper row, down to the top heads of the rppd of the CAL short |
 | GQ1 to GQ4 | Metal2 | gate tracks above the chopper row |
 | VCMI, CALD | Metal2 | on the CAL short |
 | OUTP, OUTN | Metal4 | the two buses, at the centre line |
@@ -35,23 +38,26 @@ Every port is labelled in the top cell on the metal named here.
 
 ## Extracted figures
 
-From `signoff run signoff/core.toml --only drc,lvs,pex` (Magic, capacitance only) on 2026-12-20. DRC finds no violation and LVS matches 16 devices and 24 ports.
+From `signoff run signoff/core.toml --only drc,lvs,pex` (Magic, capacitance only) on commit 3b5f86a, 2026-12-21. DRC finds no violation and LVS matches 21 devices and 26 ports.
 
 | Figure | Value |
 |---|---|
-| Cell area (124.48 by 57.88 um) | 7204.9 um2 |
-| Wiring capacitance of the cell (core.wiring_fF) | 174.1 fF |
-| XP, XN (schematic estimate 15 fF) | 16.93 fF, 17.02 fF |
-| HOLDAP, HOLDAN (schematic estimate 8 fF) | 18.87 fF, 19.48 fF |
-| of which to VSS | 6.51 fF, 6.98 fF |
-| of which between the bank's two plates | 8.58 fF |
-| of which to OUTP or OUTN on its own side | 2.75 fF, 2.66 fF |
-| OUTP, OUTN | 18.00 fF, 16.61 fF |
-| GQ1, GQ2, GQ3, GQ4 | 5.68, 5.80, 6.06, 6.07 fF |
+| Cell area (124.48 by 58.88 um) | 7329.4 um2 |
+| Wiring capacitance of the cell (core.wiring_fF) | 190.3 fF |
+| XP, XN (schematic estimate 15 fF) | 16.76 fF, 16.87 fF |
+| CP, CN, behind the rppd of the CAL short | 10.81 fF, 10.80 fF |
+| of which between CP and CN | 4.78 fF |
+| of which to VCMI | 3.04 fF each |
+| HOLDAP, HOLDAN (schematic estimate 8 fF) | 16.40 fF, 17.11 fF |
+| of which to VSS | 6.41 fF, 6.99 fF |
+| of which between the bank's two plates | 6.40 fF |
+| of which to OUTP or OUTN on its own side | 2.75 fF, 2.65 fF |
+| OUTP, OUTN | 17.83 fF, 16.49 fF |
+| GQ1, GQ2, GQ3, GQ4 | 5.68, 5.80, 6.05, 6.07 fF |
 
-Bank B's nodes carry the same figures as bank A's, coupling by coupling, to the 0.001 fF printed here. The one exception is 0.003 fF from HOLDAN to XP and from HOLDBN to XN, because the chopper's X trunks are not mirror images of each other. No capacitance joins a node of bank A to one of bank B. The junction areas and perimeters in `cells/core.spice` are those of the drawing, so the schematic and the extracted netlist agree on them.
+Bank B's nodes carry the same figures as bank A's, coupling by coupling, to the 0.001 fF printed here. No capacitance joins a node of bank A to one of bank B. Bank A couples 0.008 fF to CP and 0.002 fF to CN, and bank B the same to CN and CP. The couplings of XP and XN to INP and INN are 4.40 to 4.41 fF, and the differential feedthrough is -0.002 fF. The junction areas and perimeters in `cells/core.spice` are those of the drawing, so the schematic and the extracted netlist agree on them. Magic gives each rppd body a node of its own, about 0.4 fF to VSS and 0.13 fF to each terminal, which the extraction leaves floating.
 
-The hold nodes carry more than the schematic's estimate. Most of the extra is the clear switch's own alternating strips between the two plates, which acts on the differential signal like a slightly larger hold capacitor, and the track switch's strips between the plate and its output.
+The hold nodes carry more than the schematic's estimate. Most of the extra is the clear switch's own alternating strips between the two plates, which acts on the differential signal like a slightly larger hold capacitor, and the track switch's strips between the plate and its output. The hold figures of the first drawing (18.87 and 19.48 fF, 8.58 fF between the plates) came from an earlier extraction. The bank drawing of commit 80c2efc, extracted on 2026-12-21, gives the figures above as well.
 
 ## Layout fault
 
