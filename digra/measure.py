@@ -525,6 +525,238 @@ def post_dac(folder):
     }
 
 
+
+BOOTSTRAP_RUNS = 5  # input levels of the bootstrap bench, one transient each
+EDGE_GUARD = 0.2e-9  # each edge's charge window opens this long before the CLK crossing
+MOS_MODEL = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
+PASSIVES = {"cap_cmim", "cap_rfcmim", "rppd", "rhigh", "rsil"}
+TERMINAL_PAIRS = (("drain", "gate", 0, 1), ("gate", "source", 1, 2), ("drain", "source", 0, 2))
+
+
+def spice_statements(text):
+    """Lines of a SPICE netlist in lower case, continuations joined and comments removed."""
+    statements = []
+    for raw in text.split("\n"):
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not statements:
+                raise MeasureError("a netlist starts with a continuation line")
+            statements[-1] += " " + line.lstrip()[1:]
+        else:
+            statements.append(line.strip())
+    return [statement.lower() for statement in statements]
+
+
+def spice_tokens(statement):
+    """Whitespace-separated tokens of a statement, keeping braces and quotes whole."""
+    tokens = re.findall(r"(?:\{[^}]*\}|'[^']*'|[^\s{}']+)+", statement)
+    if "".join(tokens).count("{") != "".join(tokens).count("}"):
+        raise MeasureError(f"unbalanced braces in: {statement}")
+    return tokens
+
+
+def netlist(text):
+    """Subcircuits (ports and statements) and top-level statements of a netlist; .control blocks are left out."""
+    subcircuits, top, current, in_control = {}, [], None, False
+    for statement in spice_statements(text):
+        tokens = spice_tokens(statement)
+        keyword = tokens[0]
+        if keyword == ".control":
+            in_control = True
+        elif keyword == ".endc":
+            in_control = False
+        elif in_control:
+            continue
+        elif keyword == ".subckt":
+            if current is not None:
+                raise MeasureError(f"nested .subckt {tokens[1]}")
+            current = tokens[1]
+            subcircuits[current] = ([token for token in tokens[2:] if "=" not in token], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise MeasureError(".ends without .subckt")
+            current = None
+        elif current is not None:
+            subcircuits[current][1].append(tokens)
+        else:
+            top.append(tokens)
+    if current is not None:
+        raise MeasureError(f".subckt {current} has no .ends")
+    return subcircuits, top
+
+
+def mos_devices(top, subcircuits):
+    """Every MOS device below the top level as (path, (drain, gate, source, bulk)) with ngspice's node names."""
+    devices = []
+
+    def walk(statements, path, nodes):
+        for tokens in statements:
+            if not tokens[0].startswith("x"):
+                continue
+            names = [token for token in tokens[1:] if "=" not in token]
+            if len(names) < 2:
+                raise MeasureError(f"instance {tokens[0]} has no model")
+            model, pins = names[-1], [nodes(node) for node in names[:-1]]
+            name = f"{path}.{tokens[0]}" if path else tokens[0]
+            if MOS_MODEL.match(model):
+                if len(pins) != 4:
+                    raise MeasureError(f"MOS {name} has {len(pins)} terminals")
+                devices.append((name, tuple(pins)))
+            elif model in subcircuits:
+                ports, body = subcircuits[model]
+                if len(ports) != len(pins):
+                    raise MeasureError(f"instance {name} of {model} has {len(pins)} of {len(ports)} ports")
+                mapping = dict(zip(ports, pins))
+                walk(body, name, lambda node, mapping=mapping, name=name: mapping.get(node, f"{name}.{node}"))
+            elif model not in PASSIVES:
+                raise MeasureError(f"instance {name} of unknown {model}")
+
+    walk(top, "", lambda node: node)
+    return devices
+
+
+def named_columns(text):
+    """Vectors of a wrdata table written with wr_vecnames and wr_singlescale, by name."""
+    lines = [line for line in text.split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError("wrdata table has no data")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        table = np.array([line.split() for line in lines[1:]], dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"wrdata table is garbled: {error}")
+    if table.ndim != 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"wrdata table does not hold {len(names)} finite columns")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def terminal_stress(devices, vectors):
+    """The largest drain-gate, gate-source or drain-source voltage of any device, with the device and the pair."""
+    worst = (-1.0, "", "")
+    for name, pins in devices:
+        waves = []
+        for node in pins[:3]:
+            if node == "0":
+                waves.append(0.0)
+            elif f"v({node})" in vectors:
+                waves.append(vectors[f"v({node})"])
+            else:
+                raise MeasureError(f"no waveform of node {node} of {name}")
+        for first, second, a, b in TERMINAL_PAIRS:
+            value = float(np.max(np.abs(np.asarray(waves[a]) - np.asarray(waves[b]))))
+            if value > worst[0]:
+                worst = (value, name, f"{first}-{second}")
+    if worst[0] < 0:
+        raise MeasureError("no MOS device to check")
+    return worst
+
+
+def clock_edges(time, clock, supply):
+    """The last rising CLK edge and the falling edge after it, each at half the supply."""
+    level = float(np.median(supply)) / 2
+    above = clock > level
+    rises = [index for index in np.nonzero(~above[:-1] & above[1:])[0]]
+    if not rises:
+        raise MeasureError("CLK never rises")
+    falls = [index for index in np.nonzero(above[:-1] & ~above[1:])[0] if index > rises[-1]]
+    if not falls:
+        raise MeasureError("CLK does not fall after its last rise")
+
+    def at(index):
+        share = (level - clock[index]) / (clock[index + 1] - clock[index])
+        return float(time[index] + share * (time[index + 1] - time[index]))
+
+    return at(rises[-1]), at(falls[0])
+
+
+def window_charge(time, current, start, end):
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples from {start:.4g} to {end:.4g} s")
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def rise_time(time, gate, level, rise, fall):
+    """From the CLK rise to the last crossing of GATE up through level before the CLK fall; GATE must end above it."""
+    inside = (time > rise) & (time < fall)
+    above = gate[inside] > level
+    if not np.any(above) or not above[-1]:
+        raise MeasureError(f"GATE does not stay above {level:.3f} V before CLK falls")
+    times, values = time[inside], gate[inside]
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    if not len(crossings):
+        return 0.0
+    index = crossings[-1]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return float(times[index] + share * (times[index + 1] - times[index]) - rise)
+
+
+def bootstrap_edges(vectors, side, load):
+    """Charge from the input source net of the load's current, switch gate charge and rise for one bootstrap."""
+    time, supply = vectors["time"], vectors["v(vdd)"]
+    clock, pin, gate = vectors[f"v(clk_{side})"], vectors[f"v(pin_{side})"], vectors[f"v(gate_{side})"]
+    rise, fall = clock_edges(time, clock, supply)
+    if fall - rise < 1e-9 or time[-1] - fall < 1e-9:
+        raise MeasureError("the read cycle leaves less than 1 ns after an edge")
+    # ngspice counts a source's current as negative when the source delivers it
+    given = -vectors[f"i(vsource_{side})"] - vectors[f"i({load})"]
+    gate_current = vectors[f"i(vgate_{side})"]
+    windows = {"on": (rise - EDGE_GUARD, fall - EDGE_GUARD), "off": (fall - EDGE_GUARD, float(time[-1]))}
+    on_level = float(np.mean(pin[(time > fall - 0.5e-9) & (time < fall - 0.1e-9)]))
+    vdd = float(np.median(supply))
+    result = {"rise": rise_time(time, gate, on_level + 0.9 * vdd, rise, fall), "level": on_level}
+    for edge, (start, end) in windows.items():
+        charge = window_charge(time, given, start, end)
+        gate_charge = abs(window_charge(time, gate_current, start, end))
+        if not gate_charge > 0:
+            raise MeasureError(f"no switch gate charge at the {edge} edge")
+        result[f"q_{edge}"], result[f"qg_{edge}"] = charge, gate_charge
+        result[f"ratio_{edge}"] = abs(charge) / gate_charge
+    return result
+
+
+def post_bootstrap(folder):
+    """Charge from the input per edge against the switch gate charge, GATE rise and terminal pairs, chopper and bank."""
+    folder = Path(folder)
+    text = log(folder)
+    found = values(text)
+    for name in ("run.sp", "cells.spice"):
+        if not (folder / name).is_file():
+            raise MeasureError(f"no {folder / name}")
+    subcircuits, _ = netlist((folder / "cells.spice").read_text())
+    own, top = netlist((folder / "run.sp").read_text())
+    devices = mos_devices(top, {**subcircuits, **own})
+    figures, stress = {}, (-1.0, "", "")
+    worst = {"chopper": [], "bank": []}
+    for run in range(BOOTSTRAP_RUNS):
+        data = folder / f"bootstrap_{run}.txt"
+        if not data.is_file():
+            raise MeasureError(f"no {data}")
+        vectors = named_columns(data.read_text())
+        stress = max(stress, terminal_stress(devices, vectors))
+        for prefix, load in (("chopper", "vsum"), ("bank", "vhold")):
+            edge = bootstrap_edges(vectors, prefix, load)
+            level = found[f"{prefix}_level_{run}"]
+            if abs(edge["level"] - level) > 0.02:
+                raise MeasureError(f"{prefix} input at {edge['level']:.3f} V, not the run's {level} V")
+            figures[f"{prefix}_q_on_fc_{run}"] = 1e15 * edge["q_on"]
+            figures[f"{prefix}_q_off_fc_{run}"] = 1e15 * edge["q_off"]
+            figures[f"{prefix}_gate_fc_{run}"] = 1e15 * edge["qg_on"]
+            figures[f"{prefix}_rise_ps_{run}"] = 1e12 * edge["rise"]
+            worst[prefix].append((max(edge["ratio_on"], edge["ratio_off"]), edge["rise"]))
+    figures.update({
+        "charge_ratio": max(ratio for ratio, _ in worst["chopper"]),
+        "rise_ps": 1e12 * max(rise for _, rise in worst["chopper"]),
+        "bank_charge_ratio": max(ratio for ratio, _ in worst["bank"]),
+        "bank_rise_ps": 1e12 * max(rise for _, rise in worst["bank"]),
+        "stress_v": stress[0],
+        "cpu_s": cpu_seconds(text),
+    })
+    print(f"largest terminal pair: {stress[2]} of {stress[1]}")
+    return figures
+
 def log(folder):
     path = Path(folder) / "run.log"
     if not path.is_file():
@@ -538,7 +770,7 @@ def post_cpu(folder):
 
 
 POSTS = {"cpu": post_cpu, "sfdr": post_sfdr, "function": post_function, "trim": post_trim, "trim_chips": post_trim_chips, "power": post_power,
-         "startup_cal": post_startup_cal, "comparator": post_comparator, "dac": post_dac}
+         "startup_cal": post_startup_cal, "comparator": post_comparator, "dac": post_dac, "bootstrap": post_bootstrap}
 
 
 def main(argv):
