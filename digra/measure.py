@@ -752,7 +752,7 @@ def post_bootstrap(folder):
         "bank_charge_ratio": max(ratio for ratio, _ in worst["bank"]),
         "bank_rise_ps": 1e12 * max(rise for _, rise in worst["bank"]),
         "stress_v": stress[0],
-        "cpu_s": cpu_seconds(text),
+        "cpu_s": elapsed_seconds(text),
     })
     print(f"largest terminal pair: {stress[2]} of {stress[1]}")
     return figures

@@ -139,6 +139,6 @@ def test_named_columns_refuse_garbage():
 
 
 def test_post_fails_without_its_tables(tmp_path):
-    (tmp_path / "run.log").write_text("chopper_level_0 = 0.05\nTotal analysis time (seconds) = 3.1\n")
+    (tmp_path / "run.log").write_text("chopper_level_0 = 0.05\nTotal elapsed time (seconds) = 3.1\n")
     with pytest.raises(measure.MeasureError):
         measure.post_bootstrap(tmp_path)
