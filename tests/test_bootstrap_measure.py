@@ -142,3 +142,45 @@ def test_post_fails_without_its_tables(tmp_path):
     (tmp_path / "run.log").write_text("chopper_level_0 = 0.05\nTotal elapsed time (seconds) = 3.1\n")
     with pytest.raises(measure.MeasureError):
         measure.post_bootstrap(tmp_path)
+
+
+# WHOLE POST
+def write_run(folder, chopper_on, bank_on):
+    """Five runs whose chopper and bank turn-on charges are given per run; one MOS across nodes a and b."""
+    lines = [f"{prefix}_level_{run} = 0.35" for run in range(5) for prefix in ("chopper", "bank")]
+    (folder / "run.log").write_text("\n".join(lines) + "\nTotal elapsed time (seconds) = 30.5\n")
+    (folder / "run.sp").write_text("* toy\nxm1 a b 0 0 sg13_lv_nmos w=1u l=0.13u\n.end\n")
+    (folder / "cells.spice").write_text("")
+    for run in range(5):
+        chopper = cycle(q_on=chopper_on[run])
+        bank = cycle(q_on=bank_on[run])
+        table = {**chopper, **{key.replace("chopper", "bank").replace("vsum", "vhold"): value
+                               for key, value in bank.items() if "chopper" in key or key == "i(vsum)"}}
+        table["v(a)"] = np.full_like(chopper["time"], 0.2 + 0.1 * run)
+        table["v(b)"] = np.zeros_like(chopper["time"])
+        names = list(table)
+        rows = np.column_stack([table[name] for name in names])[::20]
+        text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+        (folder / f"bootstrap_{run}.txt").write_text(text + "\n")
+
+
+def test_post_takes_the_worst_level_in_either_order(tmp_path):
+    write_run(tmp_path, [40e-15, 120e-15, 60e-15, 50e-15, 30e-15], [20e-15, 20e-15, 20e-15, 20e-15, 80e-15])
+    first = measure.post_bootstrap(tmp_path)
+    assert first["charge_ratio"] == pytest.approx(3.0, rel=0.05)
+    assert first["bank_charge_ratio"] == pytest.approx(2.0, rel=0.05)
+    assert first["chopper_q_on_fc_1"] == pytest.approx(120, rel=0.05)
+    assert first["stress_v"] == pytest.approx(0.6, rel=1e-6)
+    assert first["cpu_s"] == pytest.approx(30.5)
+    write_run(tmp_path, [30e-15, 50e-15, 60e-15, 40e-15, 120e-15], [80e-15, 20e-15, 20e-15, 20e-15, 20e-15])
+    second = measure.post_bootstrap(tmp_path)
+    assert second["charge_ratio"] == pytest.approx(3.0, rel=0.05)
+    assert second["bank_charge_ratio"] == pytest.approx(2.0, rel=0.05)
+
+
+def test_post_refuses_a_run_at_the_wrong_level(tmp_path):
+    write_run(tmp_path, [40e-15] * 5, [40e-15] * 5)
+    log = (tmp_path / "run.log").read_text().replace("chopper_level_2 = 0.35", "chopper_level_2 = 0.5")
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(measure.MeasureError):
+        measure.post_bootstrap(tmp_path)
