@@ -47,5 +47,5 @@ The bottom plate's estimate was recomputed from the kit's extraction coefficient
 
 - **Charge per edge.** The row allows 1.5 gate charges. The worst edge is the turn-on at VIN 0.7 V: 3.23 to 3.87 gate charges over the three corners, against 3.45 to 3.57 for the first cut. The turn-off is within 1.3 gate charges at every level and corner. At turn-on the lift takes the input's charge for everything that moves with it, 159 fF per volt beside the switch at ss_cold (52 fF of it the estimated plate and wire loads), and after the hold the bottom plate dips 0.2 to 0.3 V while GIN charges, which the input also pays. A hold that lasted until GATE had fully charged and a GIN precharge from the supply alone were tried: they cut the turn-on charge at VIN 0.35 V to 1.4 to 1.5 gate charges in a bench with a 2 ns low phase, but took the rise at ss_cold to 400 to 650 ps.
 - **Rise.** The target is 150 ps at ss_cold. The cell takes 273 to 359 ps there (187 to 242 at tt, 148 to 190 at ff_hot), against 190 to 236 ps for the first cut, since the lift now waits three stages for PB. A PB on CLK alone, with the X stack released two stages later, gave 265 to 325 ps and more charge at turn-on (86 to 182 fC at ss_cold). A stronger PB inverter gave 356 ps. The remaining time is the lift itself: after PB has fallen, GIN and the plate take 115 to 190 ps at ss_cold to bring the plate within 50 mV of VIN.
-- **Order at turn-off.** GIN falls alongside GATE rather than ahead of it, because XMSI, whose gate X only reaches VDD, still feeds GIN while the top plate is above VDD. At tt, VIN 0.35 V, XMCT turns on 82 ps after CLK, the quad switch is off at 94 ps, XMCB closes at 114 ps and GIN is within 0.3 V of the bottom plate only at 127 ps. In the copy with ammeters, XMIN and XMCB carry 10 to 12 fC together at turn-off at VIN 0.35 V (ss_cold and tt), 18 fC at ff_hot and 30 fC at ff_hot with VIN 0.7 V, against about 100 fC in the first cut (2 mA for 50 ps, design review). The charge the input gives at turn-off is small (the table above), but the plan's order is not yet met.
+- **Order at turn-off.** GIN falls alongside GATE rather than ahead of it, because XMSI, whose gate X only reaches VDD, still feeds GIN while the top plate is above VDD. At tt, VIN 0.35 V, XMCT turns on 82 ps after CLK, the quad switch is off at 94 ps, XMCB closes at 114 ps and GIN is within 0.3 V of the bottom plate only at 127 ps. In the copy with ammeters, XMIN and XMCB carry 10 to 12 fC together at turn-off at VIN 0.35 V (ss_cold and tt), 18 fC at ff_hot and 30 fC at ff_hot with VIN 0.7 V, against 66 to 75 fC in the first cut at VIN 0.35 V (peaks of 1.4 to 1.8 mA, the first cut's cell with the same ammeters). The charge the input gives at turn-off is small (the table above), but the plan's order is not yet met.
 - **Power.** The four chopper bootstraps draw 0.98 mW at tt, against 0.41 mW for the first cut, and the channel 4.50 mW against 3.90 mW (power bench and `make power-blocks` at tt, core extracted, 2026-12-21). Which part of the cell draws it is not yet isolated.
