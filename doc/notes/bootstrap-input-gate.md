@@ -6,11 +6,11 @@ In the first cut the input switch XMIN shared GATE with the driven switch. At tu
 
 XMIN now has its own gate, GIN, bootstrapped from the top plate through XMSI and pulled down through the cascode XMIC, XMID and XMIE. The bottom plate's pull-down XMCB has its own gate, PB.
 
-| Node | Falls at turn-on | Rises at turn-off |
+| Node | At turn-on | At turn-off |
 |---|---|---|
-| CLKB | one stage after CLK | one stage after CLK |
-| X (gates of XMSW, XMSI) | one stage after CLK, to VSS through XMXB, XMXA, XMXE | at once, through XMXP |
-| PB (XMCB, XMIE, XMXB) | three stages after CLK | only once MIDI is low (XMPM) |
+| CLKB | falls one stage after CLK | rises one stage after CLK |
+| X (gates of XMSW, XMSI) | falls one stage after CLK, to VSS through XMXB, XMXA, XMXE | rises at once through XMXP |
+| PB (XMCB, XMIE, XMXB) | falls three stages after CLK | rises only once MIDI is low (XMPM) |
 | GIN | held low by XMIE until PB falls, then precharged to VDD - Vt through XMIP and XMIC | pulled down by XMID from CLKB |
 | GATE | charged from the top plate from X's fall | pulled down by XMGD from CLKB |
 
