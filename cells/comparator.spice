@@ -1,7 +1,7 @@
 .subckt comparator VDD VSS HOLDAP HOLDAN HOLDBP HOLDBN SELA SELB CSH STB DEC READY
 
 * MUX CONTROL
-* the PMOS halves of the mux carry 144 um of gate on each select, so these inverters are three times the first cut's
+* the PMOS halves of the mux carry 144 um of gate on each select, so these inverters are three times the former size
 XMNsela sela_b SELA VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMPsela sela_b SELA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMNselb selb_b SELB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -11,8 +11,8 @@ XMPcsh csh_b CSH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps
 
 * BANK MUX
 * Transmission gates, since neither device alone conducts at mid-rail at ss_cold. L 0.3 has a lower threshold
-* than the minimum length in this kit. The widths are three times the first cut's, because the preamplifier pair
-* loads each input with about 1.1 pF. The mux and that gate then settle with about 0.5 ns at ss_cold.
+* than the minimum length in this kit. The widths are three times the former ones, because the preamplifier pair
+* loads each input with about 1.1 pF. The mux and that gate then settle with about 0.4 ns at ss_cold.
 * Fingers stay at 6 um, since wider sg13_lv_pmos fingers lose current per micron.
 XMNap inp SELA HOLDAP VSS sg13_lv_nmos w=36u l=0.3u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
 XMPap inp sela_b HOLDAP VDD sg13_lv_pmos w=72u l=0.3u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u
@@ -52,7 +52,7 @@ XMPtdiode pt pt VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.6
 XMPtoff pt cshf_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPptail ptail pt VDD VDD sg13_lv_pmos w=64u l=0.3u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ 22 to 74 uA a side, 80 mV across it at ss_cold
 * 192 um2 a side (0.22 mV sigma of threshold difference). L 1 keeps the 2 nm length draw to 0.16 mV at ff_hot,
-* where the pair runs at gm/ID 14 (28 at ss_cold), and L 2 would leave no headroom for the tail at ss_cold.
+* where the pair runs at gm/ID 14 (28 at ss_cold). L 2 would take 20 mV more of the tail's 80 mV at ss_cold.
 XMPpinp dn inp ptail VDD sg13_lv_pmos w=192u l=1u ng=32 as=38.28p ad=36.48p ps=216.76u pd=204.16u
 XMPpinn dp inn ptail VDD sg13_lv_pmos w=192u l=1u ng=32 as=38.28p ad=36.48p ps=216.76u pd=204.16u
 * The cascodes keep the loads and the StrongARM off the pair's drains: the output settles about twice as fast
