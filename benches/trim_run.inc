@@ -14,6 +14,9 @@
 * offsets of a tt run by 0.03 mV or less. reltol 2e-3 cuts another fifth, and moved the three held offsets of ff_hot
 * sample 3, the worst, by 0.09 mV or less (note on the solver settings).
 .option method=trap reltol=2e-3
+* The transient's print step of 500 ps is also its largest time step. Against 100 ps it cut the CPU time of ff_hot
+* samples 1 and 3 by 30 %, moved their offsets after trim by 1 uV or less and the code's settling ahead of GATE by
+* 0.2 ns, since the chip edges, not the bound, set the steps (ngspice on copies of the CI decks, 2026-12-21).
 
 .include ../cosim/trim_logic.spice
 .include stimuli/trim_chips.inc
@@ -44,7 +47,7 @@ bx_diff x_diff 0 v=v(xdut.xp)-v(xdut.xn)
 set num_threads=1
 save v(comparator_in) v(xdut.stb) v(held_a) v(held_b) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready)
 + v(dump) v(bank) v(rst_n) v(x_diff) v(out_diff)
-tran 100p $&t_stop
+tran 500p $&t_stop
 wrdata trim_logic.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(gate) v(xdut.dec) v(xdut.ready) v(xdut.stb) v(comparator_in) v(done)
 wrdata trim_nodes.txt v(dump) v(done) v(bank) v(rst_n) v(held_a) v(held_b) v(x_diff) v(out_diff)
 rusage all

@@ -401,7 +401,9 @@ def window_slope(time, signal, start, end, first_chip=2, last_chip=15):
     inside = (time >= start + first_chip * chip) & (time < start + (last_chip + 1) * chip)
     if np.count_nonzero(inside) < 3:
         raise MeasureError(f"too few points for a slope in the window at {start:.4g} s")
-    return float(np.polyfit(time[inside], signal[inside], 1)[0])
+    # The simulator's points crowd at chip edges, so the fit runs on an even grid that weights each instant alike.
+    grid = np.linspace(start + first_chip * chip, start + (last_chip + 1) * chip, 20 * (last_chip + 1 - first_chip) + 1)
+    return float(np.polyfit(grid, np.interp(grid, time, signal), 1)[0])
 
 
 NODE_VECTORS = ("dump", "done", "bank", "rst_n", "held_a", "held_b", "x_diff", "out_diff")  # trim_nodes.txt
@@ -523,7 +525,12 @@ def post_trim(folder):
     if not data.is_file():
         raise MeasureError(f"no {data}")
     time, (*bits, gate, decision, ready, strobe, comparator_in, done) = columns(data.read_text(), 12)
-    changes = sorted(edge for bit in bits for edge in crossings(time, bit))
+    node_time, nodes = trim_nodes(folder)
+    # RST_N low sets the code asynchronously, so only the search's changes, after the release, count against GATE.
+    releases = crossings(node_time, nodes["rst_n"], 1)
+    if not releases:
+        raise MeasureError("RST_N never rose")
+    changes = sorted(edge for bit in bits for edge in crossings(time, bit) if edge > releases[-1])
     gate_rises = crossings(time, gate, 1)
     margins = settle_margins(changes, gate_rises)
     lead_times = settle_margins(crossings(time, decision), crossings(time, ready, 1))
@@ -541,7 +548,6 @@ def post_trim(folder):
     if lower is not None and upper is not None:
         figures["search_threshold_mv"] = 1e3 * (lower + upper) / 2
         figures["search_bracket_mv"] = 1e3 * (upper - lower)
-    node_time, nodes = trim_nodes(folder)
     # The deck reads held_1 and held_2 at fixed times, which hold only if DONE came in the window the deck expects.
     clean = held_after_done(node_time, nodes)
     if max(abs(clean[0] - found["held_1"]), abs(clean[1] - found["held_2"])) > 50e-6:

@@ -252,6 +252,7 @@ def trim_table(search=SEARCH, window=32e-9):
     time = np.arange(0, (len(search) + 3) * window, 0.05e-9)
     phase = time % window
     code_bit = np.where(time > 40.2e-9, 1.2, 0.0)
+    reset_bit = np.where(time > 15.5e-9, 1.2, 0.0)  # set by RST_N low, 0.5 ns before a GATE edge
     quiet = np.zeros_like(time)
     gate = np.where(phase > 16e-9, 1.2, 0.0)
     strobe = np.where((phase > 0.3e-9) & (phase < 16e-9) & (time > window), 1.2, 0.0)
@@ -262,7 +263,7 @@ def trim_table(search=SEARCH, window=32e-9):
         comparator_in[(time >= start - 16e-9) & (time < start + window - 16e-9)] = value
         decision[time >= start + 1.3e-9] = 1.2 * high
     done = np.where(time > (len(search) * window + 10e-9), 1.2, 0.0)
-    return time, [code_bit, quiet, quiet, quiet, quiet, quiet, gate, decision, ready, strobe, comparator_in, done]
+    return time, [code_bit, quiet, quiet, quiet, quiet, reset_bit, gate, decision, ready, strobe, comparator_in, done]
 
 
 def write_table(path, time, vectors):
@@ -311,13 +312,39 @@ def test_post_trim(tmp_path):
     assert figures["offset_untrimmed_mv"] == pytest.approx(12.3)
     assert figures["trim_margin_ns"] == pytest.approx(48.0 - 40.2, abs=0.06)
     assert figures["dec_ready_lead_ns"] == pytest.approx(37.0 - 36.0, abs=0.06)
-    assert figures["trim_code"] == 1
+    assert figures["trim_code"] == 33
     assert figures["bank_difference_mv"] == pytest.approx(1.9)
     assert figures["xdiff_cal_mv"] == pytest.approx(-0.36, rel=0.01)
     assert figures["xdiff_clean_mv"] == pytest.approx(1.2, rel=0.01)
     assert figures["slope_cal_mv_ns"] == pytest.approx(0.62, rel=0.01)
     assert figures["slope_clean_mv_ns"] == pytest.approx(0.76, rel=0.01)
     assert figures["cal_clean_mv"] == pytest.approx(0.14 * 31, rel=0.01)
+
+
+def test_window_slope_weights_time_not_points():
+    # A ramp of 0.5 mV/ns with a 1 ns wide, 3 mV bump at chip 4 that carries a thousand of the simulator's points: a
+    # fit on the points alone reads 0.29 mV/ns, the even grid the ramp plus the bump's small share.
+    window, chip = 32e-9, 1e-9
+    crowd = np.linspace(3.6 * chip, 4.4 * chip, 1000)
+    time = np.unique(np.concatenate([np.arange(0, window, 0.1e-9), crowd]))
+
+    def bump(moment):
+        return 3e-3 * np.clip(1 - abs(moment - 4 * chip) / (0.5 * chip), 0, None)
+
+    assert measure.window_slope(time, 0.5e6 * time, 0, window) == pytest.approx(0.5e6, rel=1e-3)
+    assert measure.window_slope(time, -0.5e6 * time, 0, window) == pytest.approx(-0.5e6, rel=1e-3)
+    grid = np.linspace(2 * chip, 16 * chip, 281)
+    expected = np.polyfit(grid, 0.5e6 * grid + bump(grid), 1)[0]
+    assert expected == pytest.approx(0.4675e6, rel=0.01)
+    assert measure.window_slope(time, 0.5e6 * time + bump(time), 0, window) == pytest.approx(expected, rel=0.01)
+
+
+def test_post_trim_needs_the_release(tmp_path):
+    write_log(tmp_path, TRIM_LOG)
+    write_table(tmp_path / "trim_logic.txt", *trim_table())
+    write_table(tmp_path / "trim_nodes.txt", *node_table(release=1.0))
+    with pytest.raises(measure.MeasureError, match="RST_N"):
+        measure.post_trim(tmp_path)
 
 
 def test_calibration_terms_pick_the_windows_around_done():

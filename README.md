@@ -123,6 +123,7 @@ The project needs the `signoff` command installed on this machine, ngspice 45 wi
 | `make crossed-corners` | runs by hand each block's shortest bench and the function bench at the crossed corners of `hand/design.toml` |
 | `make band-sweep` | runs by hand the sfdr test at seven tones from 4.9 to 497.1 MHz at tt and ss_cold (about 13 to 23 CPU minutes a tone) |
 | `make trim-chips CORNER=ff_hot` | runs by hand the trim bench continued with two windows of steady chips and two of the sfdr pattern (8 mismatch samples) |
+| `make trim-cases CORNER=ff_hot` | runs by hand the trim bench with a second carrier at 5 MHz, with RST_N released at four phases of a window, and with an 8 ns RST_N pulse in the search (two mismatch samples each) |
 | `make input-cm SAMPLES=2` | runs by hand the function bench and the trim bench (mismatch samples) at input common modes of 0.30 and 0.40 V, at ss_cold and ff_hot |
 | `make model-sweep PARAMETERS=file` | runs the channel model on a parameter file that the `model` bench wrote, for SNDR against 1 to 8 carriers and single carriers from 50 to 450 MHz (about 4 CPU minutes) |
 | `make power-blocks` | runs by hand the power deck with an ammeter in each block's supply, at tt |
