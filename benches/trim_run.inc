@@ -16,7 +16,7 @@
 .option method=trap reltol=2e-3
 * The transient's print step of 500 ps is also its largest time step. Against 100 ps it cut the CPU time of ff_hot
 * samples 1 and 3 by 30 %, moved their offsets after trim by 1 uV or less and the code's settling ahead of GATE by
-* 0.2 ns, since the chip edges, not the bound, set the steps (ngspice on copies of the CI decks, 2026-12-21).
+* 0.2 ns (ngspice on copies of the CI decks, 2026-12-21); at ss_cold it moved sample 3 by 0.1 mV (make trim-chips).
 
 .include ../cosim/trim_logic.spice
 .include stimuli/trim_chips.inc

@@ -18,4 +18,6 @@ The trapezoidal rule was then tried on the sfdr bench too (`signoff sim signoff/
 
 To bring CI under the hour, the trim bench (351 ns since the note on the first trim window) was run once more with reltol 2e-3 beside the trapezoidal rule (ngspice on two copies of the deck of ff_hot sample 3 from the CI run of 2026-12-20 on commit f6c7687, run side by side). It took 453 CPU s against 570 s, and moved the offsets before trim and on the two clean windows from 0.885, 4.396 and 5.348 mV to 0.964, 4.484 and 5.370 mV, 0.09 mV or less. The trim bench therefore runs at reltol 2e-3. The power bench now holds the trim logic at its levels after calibration, as the sfdr bench does, and averages windows 3 to 6, which halves its time (394 against 771 CPU s at tt) and read 3.90 mW against 3.99 mW after a calibration.
 
-With the revised bootstraps, comparator and CAL short (commit bbb7a95), the step bound was tried again on the trim bench: ngspice on copies of the decks of ff_hot samples 1 and 3 from the CI run of that commit, four runs side by side, 2026-12-21. trtol 20 left the time points unchanged (10233 and 10201 accepted), as before. A print step, and so a largest step, of 250 ps and 500 ps instead of 100 ps took 332 and 315 s against 448 s (sample 1) and 345 and 327 s against 451 s (sample 3), with 8869 and 8505 time points accepted against 10233. The offsets after trim moved by 1 uV or less (1.0282 and 1.3672 mV), the search's comparator threshold by 0.02 mV and DEC's lead over READY by 3 ps. The trim bench now runs with a 500 ps step bound. The integrator's slope over chips 2 to 15, fitted on the simulator's own points, had moved by up to 20 % with the bound, since the points crowd at chip edges; the fit now runs on an even grid, and the slopes agree within 1 % across the three bounds.
+With the revised bootstraps, comparator and CAL short (commit bbb7a95), the step bound was tried again on the trim bench: ngspice on copies of the decks of ff_hot samples 1 and 3 from the CI run of that commit, four runs side by side, 2026-12-21. trtol 20 left the time points unchanged (10233 and 10201 accepted), as before. A print step, and so a largest step, of 250 ps and 500 ps instead of 100 ps took 332 and 315 s against 448 s (sample 1) and 345 and 327 s against 451 s (sample 3), with 8869 and 8505 time points accepted against 10233. The offsets after trim moved by 1 uV or less (1.0282 and 1.3672 mV), the search's comparator threshold by 0.02 mV and DEC's lead over READY by 3 ps. The trim bench now runs with a 500 ps step bound. The trim-chips runs that followed at tt, ss_cold and ff_hot, whose first 351 ns are the trim deck, read the CI's offsets within 3 uV at ff_hot, but 4.850 against 4.948 mV at ss_cold sample 3 and 0.747 against 0.771 mV at tt sample 8, so at ss_cold the bound moves an offset by up to 0.1 mV, as reltol 2e-3 did.
+
+The same bound was tried on the sfdr bench (copies of the CI decks of bbb7a95 at tt and ss_cold, 2026-12-21): 500 ps read 64.2 and 52.2 dB against 66.7 and 56.2 dB with 100 ps, the third harmonic moving by 2.4 and 4.1 dB, for 4 to 8 % fewer iterations. The sfdr bench keeps 100 ps; whether 100 ps has converged is not yet shown and is listed. The integrator's slope over chips 2 to 15, fitted on the simulator's own points, had moved by up to 20 % with the bound, since the points crowd at chip edges; the fit now runs on an even grid, and the slopes agree within 1 % across the three bounds.
