@@ -26,7 +26,7 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - With loose comparator and logic targets the trim code can change after the DAC current starts at chip 16, so a bit is decided on a mixed window and the search ends 6.4 mV off.
      - serious
      - One closed budget from the hold edge: strobe 0.3 ns, decision 3 ns, READY delay 0.8 ns, code 4 ns, DAC buffers 0.5 ns, at least 5 ns of margin to GATE.
-     - ``trim`` prints ``trim_margin_ns`` from the last change at the DAC input inverters to GATE rising. ``logic_flow`` takes trim_sar through the kit's stock flow with TRIM, CAL and DONE required 4 ns after READY at a 5 % derate. Its slack on that path was 3.10 ns at the slow corner and 3.61 ns at the fast one (``signoff sim signoff/digra.toml logic_flow``, commit 72464e8, 2026-12-21).
+     - ``trim`` prints ``trim_margin_ns`` from the last change of the search at the DAC input inverters to GATE rising, the change that RST_N makes in reset left out, and the row ``trim_settling`` holds it to 5 ns at every sample (7.08 ns or more in the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21). ``logic_flow`` takes trim_sar through the kit's stock flow with TRIM, CAL and DONE required 4 ns after READY at a 5 % derate. Its slack on that path was 3.10 ns at the slow corner and 3.61 ns at the fast one (``signoff sim signoff/digra.toml logic_flow``, commit 72464e8, 2026-12-21).
    * - R4
      - Shorting INP to INN during calibration leaves Ron/(Ron + 100 ohm) of a live carrier in the trim, up to ten steps off.
      - serious
@@ -162,3 +162,43 @@ The first transistor cut was read as netlists and waveforms, and its CI run was 
      - moderate
      - The function drive and the sfdr tone both come from the held response in the same run; the sfdr figure fails when the fundamental is more than 0.2 dB from -1 dBFS.
      - ``function`` and ``sfdr``.
+
+Review of the third landing
+---------------------------
+
+The landed channel was read as netlists and waveforms, and its CI run was repeated on a clean clone. The trim deck of the worst mismatch sample was rerun with the quad nodes, summing nodes, VCMI and input pins saved, and the chopper bootstrap was run alone with ammeters in its bottom-plate paths (E1 to E4). One more reviewer then read the revised plan and the netlists (F3). The rows below are the ones that this revision of the channel covers; the others of those reviews (E5 to E8, F1, F2, F4 and F5: the model's offset unknowns, the SFDR's input drive, the band's floor, the eight paths and their chip generator) belong to the work that follows and are not covered here; the SFDR's input drive, the model's gap and the eight-path array are listed in ``signoff/pending``. Figures come from the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21, unless the row names another run; the bootstrap, comparator, DAC and CAL-path benches simulate their blocks from the schematic, and the channel benches simulate the core from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At each turn-off of a chopper bootstrap the bottom plate's pull-down closed while GATE, and so the input switch XMIN, still conducted: VIN fed VSS for about 50 ps. Each bootstrap took about 230 fC a cycle from VIN at ff_hot against about 40 fC of switch gate charge, the pin behind 50 ohm dipped 100 to 160 mV at each chip edge, and at one mismatch sample the mismatch of those pulses left 4 to 5 mV after trim that calibration never saw.
+     - serious
+     - XMIN has a gate of its own (GIN), bootstrapped through XMSI and pulled down from CLKB; the plate's pull-down XMCB has its own gate (PB), which falls three stages after CLK at turn-on and rises only once GIN's pull-down node has fallen at turn-off (note on the bootstrap input gate). A second pass with a static NOR for PB gained 5 % of rise and was not merged (note on the bootstrap rise time).
+     - ``bootstrap`` (VIN 0.05 to 0.7 V, three corners): charge from the input 3.23 to 3.87 switch gate charges at the worst edge, the turn-on at VIN 0.7 V, against 1.5 (``bootstrap_charge``, missed, listed); the turn-off within 1.3 gate charges. GATE's rise at the worst level 242 ps at tt, 359 ps at ss_cold and 190 ps at ff_hot, against 150 ps (``bootstrap_rise``, missed, listed). Largest terminal pair 1.437 V, met. ``function``'s chopping burst: 123 to 141 fC from each pin per chip edge, against about 224 fC before; deepest pin dip 75 to 139 mV against 30 mV (``pin_dip``, missed, listed). The bench reads the input source's charge net of the switch's load; it has no ammeter in XMIN, XMSW or XMCT.
+   * - E2
+     - In calibration XP and XN hung on 2/0.13 switches to VCMI, a 50 kohm node, while in operation they see the quad and the 50 ohm source. The OTA's offset current through the input resistors put -0.36 mV on XP-XN in calibration at the worst sample, about 1.2 mV at the held output that operation does not have.
+     - serious
+     - The CAL short is an rppd of 6/0.62 on each side and an NMOS bridge of 33/0.45 between XP and XN, anchored to VCMI through 3/0.45 devices (note on the CAL short's impedance).
+     - ``cal_path``: X-node impedance in calibration against operation 11.0, 12.5 and 14.1 % at tt, ss_cold and ff_hot, both phases, input common modes of 0.30 to 0.40 V, against 20 % (met). ``trim``, 24 samples: XP-XN -0.05 to 0.03 mV in the last calibration window and -0.23 to 0.23 mV in the clean windows. ``trim_chips`` (``make trim-chips`` at the three corners, commit 69207f7, run by hand): XP-XN in the last calibration window within 0.006 mV of XP-XN with steady chips at every one of the 24 samples, against the plan's 0.1 mV.
+   * - E3
+     - Mismatch draws follow the order of devices in the netlist, so a change of any cell redraws which sample is worst, and a row met at 4.9 mV on one draw says little about the next.
+     - moderate
+     - The offset after trim is held to 3.5 mV at each of the 24 samples as a design target (row ``offset_margin``), the limit staying 5 mV, and the trim bench prints each term per sample (note on the offset margin).
+     - ``trim``, 8 samples a corner: offset after trim 0.43 to 2.66 mV at tt, 0.83 to 4.85 at ss_cold and 0.40 to 1.37 at ff_hot (limit met). ``offset_margin`` is missed at ss_cold sample 3 and listed with its terms: comparator threshold -2.18 mV, bank A minus bank B 1.45 mV, slope term -0.17 mV; in ``make trim-chips`` (commit 69207f7, by hand) its LFSR windows hold 1.35 mV that steady chips do not.
+   * - E4
+     - The comparator's offset sigma was 1.72 mV at ff_hot and 0.96 mV at tt against 0.55 mV, and three sizings of the StrongARM traded it against the 3 ns decision at ss_cold.
+     - serious
+     - A preamplifier ahead of the StrongARM, a PMOS pair behind cascodes on rppd loads with a constant-gm bias, powered only while a bank is selected (CAL high), with clamps for the 0.4 V recovery (notes on the comparator offset, its preamplifier's recovery and its bias).
+     - ``comparator``, 8 samples a corner: sigma 0.46, 0.52 and 0.53 mV at tt, ss_cold and ff_hot (met), decision within 2.68 ns (met), no wrong decision after 0.4 V, DEC 0.90 ns or more ahead of READY (met). ``trim``, 24 samples: DEC 0.879 ns or more ahead of READY, and the code 7.08 ns or more ahead of GATE (row ``trim_settling``, at least 5 ns, met).
+   * - F3
+     - A bootstrap that only delays the plate's pull-down still takes charge from VIN at turn-off: XMXP lifts X only to VDD while TOP is near VIN + 0.93 VDD, so XMSW conducts, and XMCT turns on before XMIN opens and recharges TOP from VIN.
+     - serious
+     - The plan's order at turn-off is XMIN open, plate to VSS, GATE low, XMCT on. The cell opens XMIN from its own gate and closes XMCB only after GIN's pull-down node has fallen; GIN still falls alongside GATE, not ahead of it, since XMSI, whose gate X only reaches VDD, feeds GIN while TOP is above VDD.
+     - ``bootstrap``: the turn-off takes 1.3 gate charges or less from the input at every level and corner, but the order is not yet the plan's: at tt and VIN 0.35 V XMCT turns on 82 ps after CLK, the switch is off at 94 ps, XMCB closes at 114 ps and GIN is within 0.3 V of the plate at 127 ps (a copy of the cell with ammeters, note on the bootstrap input gate). Listed with ``bootstrap_charge``.

@@ -1,8 +1,8 @@
 # DIGRA datasheet
 
-DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy sensor, in IHP SG13G2 sg13_lv devices. The differential input is multiplied by a 1 GHz pseudo-random chip stream in a bootstrapped switch quad, integrated over a 32-chip window by an active-RC integrate-and-dump around a folded-cascode OTA, and held for a whole window in one of two bootstrapped banks, so a converter at 31.25 MS/s reads every sample. The spectrum is rebuilt off chip by L1 recovery. After each reset the channel trims its own offset with a 6-bit current DAC, a StrongARM comparator and a successive-approximation search.
+DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy sensor, in IHP SG13G2 sg13_lv devices. The differential input is multiplied by a 1 GHz pseudo-random chip stream in a bootstrapped switch quad, integrated over a 32-chip window by an active-RC integrate-and-dump around a folded-cascode OTA, and held for a whole window in one of two bootstrapped banks, so a converter at 31.25 MS/s reads every sample. The spectrum is rebuilt off chip by L1 recovery. After each reset the channel trims its own offset with a 6-bit current DAC, a comparator (a preamplifier powered during calibration ahead of a StrongARM latch) and a successive-approximation search.
 
-The figures below name the run that made them and say whether they come from the schematic, from the extracted layout of the core or from the channel model. Every block but the core is simulated from its netlist in all of them.
+The figures below name the run that made them and say whether they come from the schematic, from the extracted layout of the core or from the channel model. Every block but the core is simulated from its netlist in all of them, and the core from its layout wherever a figure says extracted.
 
 ## Pins
 
@@ -52,37 +52,48 @@ Each held sample integrates 31 chips, since chip 0 is lost to the dump.
 
 ## Calibration
 
-When RST_N falls the code is set to 100000, CAL rises and DONE falls. While CAL is high the quad is held open with its outputs shorted to the input common mode, the comparator is strobed every window, and the DAC subtracts half a step so that each comparison falls midway between two codes. The release of RST_N passes a flop on DUMP and one on GATE, so the search starts at chip 16 and decides one bit a window. DONE rises with the sixth decision, 6.13 to 7.12 sample periods after the release over the release times of the `logic_rtl` testbench, and 7.17 to 7.28 periods in the transistor function bench, and the first clean sample is the one after the window in which DONE rises. One code step is 1.86 mV at the held output at tt and 1.37 mV at ss_cold (`model` bench of the CI run of commit 0f2f538), and the range is about plus or minus 50 mV.
+When RST_N falls the code is set to 100000, CAL rises and DONE falls. While CAL is high the quad is held open with its outputs shorted to the input common mode, the comparator is strobed every window, and the DAC subtracts half a step so that each comparison falls midway between two codes. The release of RST_N passes a flop on DUMP and one on GATE, so the search starts at chip 16 and decides one bit a window. DONE rises with the sixth decision, 6.13 to 7.12 sample periods after the release over the release times of the `logic_rtl` testbench, 7.19 to 7.23 periods in the transistor function bench, and 6.45 to 7.20 periods on transistors with the release swept across a window (`make trim-cases`, ff_hot), and the first clean sample is the one after the window in which DONE rises. One code step is 1.82 mV at the held output at tt and 1.28 mV at ss_cold (`model` bench of the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21), and the range is about plus or minus 50 mV.
 
 ## Performance
 
-The limits are the specification's. Three runs give the figures side by side:
-- Schematic: every block from its netlist, the core without wire loads (`signoff sim signoff/digra.toml sfdr function power noise ota_loop cm_loop startup trim --schematic`, on the cells of commit 5341998, 2026-12-21).
-- Extracted: the core from its layout, extracted with capacitance only, and the other blocks from their netlists, in the CI run of commit 0f2f538, started at 04:16 on 2026-12-21.
+The limits are the specification's. Two runs give the figures side by side:
+- Extracted: the core from its layout, extracted with capacitance only, and the other blocks from their netlists, in the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21.
 - Model: the `model` bench of the same CI run, which measures the model's parameters in block runs on the extracted core at the corner and then runs the model.
 
-| Row | Limit | Schematic | Extracted | Model | Status |
-|---|---|---|---|---|---|
-| SFDR of the held output, 245.1 MHz at -1 dBFS, fixed 32-chip pattern, 32 samples, every corner | at least 48 dB | 58.1 dB at ss_cold (58.1 to 72.0) | 56.6 dB at ss_cold (56.6 to 65.3); 51.8 dB in the core's own sign-off | 55.2 dB at ss_cold, 71.4 dB at tt | met |
-| SFDR at typical | at least 48 dB, stretch 56 dB | 72.0 dB | 65.3 dB | 71.4 dB | met |
-| Held swing after calibration, typical | at least 0.8 V | 0.997 V | 0.995 V | | met |
-| Held swing after calibration, every corner | at least 0.8 V | 0.994 V at ff_hot | 0.992 V at ff_hot | | met |
-| Calibration, reset release to DONE | at most 8 periods | 7.28 at ss_cold | 7.28 at ss_cold | | met |
-| Offset after trim, 8 mismatch samples a corner | at most 5 mV | 4.15 mV at ff_hot sample 3 | 5.37 mV at ff_hot sample 3 | 0.88 mV at tt, 0.44 mV at ss_cold, no mismatch | missed on the extracted core, listed |
-| Offset before trim, 8 mismatch samples a corner | reported | 2.54 to 19.8 mV | 0.96 to 19.4 mV | | reported |
-| Dynamic range at 85 C, estimate from .noise | at least 58 dB | 58.03 dB at ff_hot | 58.03 dB at ff_hot | | met |
-| OTA loop phase margin | at least 55 deg | 83.8 deg at tt | 83.8 deg at tt | | met |
-| Common-mode loop phase margin | at least 55 deg | 96.3 deg at ff_hot | 96.3 deg at ff_hot | | met |
-| Output common mode 1 us after the supply ramp | at most 20 mV | 17.1 mV at ss_cold | 17.1 mV at ss_cold | | met |
-| Power in operation, chip drivers included, typical | at most 8 mW | 3.90 mW | 3.90 mW | | met |
-| Reconstructed four-tone SNDR, slow-corner parameters | at least 32 dB, stretch 38 dB | | | 50.5 dB | met |
-| Model SFDR against the transistors' at typical | within 3 dB | | 65.35 dB | 71.37 dB, 6.0 dB apart | missed, listed |
+An all-schematic run (every block from its netlist, the core without wire loads) was last made on the cells of commit 5341998, before the bootstraps, the CAL short and the comparator were revised, and has not been repeated on the present cells, so its figures are not given here.
 
-The noise, loop and start-up benches read the same on the schematic and with the core extracted. The sfdr deck reads 5 dB lower in the core's own sign-off than in the channel's at ss_cold, because there the bench's input inverters are the kit's extracted cells (README). The model runs at tt and ss_cold only, the corners of its rows, and without mismatch, so its offset is the residual of a search on the nominal circuit.
+| Row | Limit | Extracted | Model | Status |
+|---|---|---|---|---|
+| SFDR of the held output, 245.1 MHz at -1 dBFS, fixed 32-chip pattern, 32 samples, every corner | at least 48 dB | 56.2 dB at ss_cold (56.2 to 70.0); 56.9 dB in the core's own sign-off | 58.5 dB at ss_cold, 60.8 dB at tt | met |
+| SFDR at typical | at least 48 dB, stretch 56 dB | 66.7 dB | 60.8 dB | met |
+| Held swing after calibration, typical | at least 0.8 V | 0.996 V | | met |
+| Held swing after calibration, every corner | at least 0.8 V | 0.991 V at ss_cold | | met |
+| Calibration, reset release to DONE | at most 8 periods | 7.23 at ss_cold | | met |
+| Offset after trim, 8 mismatch samples a corner | at most 5 mV | 4.85 mV at ss_cold sample 3 | 0.56 mV at tt, 0.24 mV at ss_cold, no mismatch | met |
+| Offset before trim, 8 mismatch samples a corner | reported | 0.74 to 18.10 mV | | reported |
+| Dynamic range at 85 C, estimate from .noise | at least 58 dB | 58.03 dB at ff_hot | | met |
+| OTA loop phase margin | at least 55 deg | 83.8 deg at tt | | met |
+| Common-mode loop phase margin | at least 55 deg | 96.3 deg at ff_hot | | met |
+| Output common mode 1 us after the supply ramp | at most 20 mV | 17.1 mV at ss_cold | | met |
+| Power in operation, chip drivers included, typical | at most 8 mW | 4.50 mW | | met |
+| Reconstructed four-tone SNDR, slow-corner parameters | at least 32 dB, stretch 38 dB | | 51.4 dB | met |
+| Model SFDR against the transistors' at typical | within 3 dB | 66.65 dB | 60.77 dB, 5.9 dB apart | missed, listed |
+
+The offset after trim meets the limit at every sample but misses the plan's design target of 3.5 mV at ss_cold sample 3; the other 23 samples are within 2.66 mV (note on the offset margin). The sfdr deck reads within 1 dB in the channel's and the core's sign-offs at tt and ss_cold and 1.7 dB apart at ff_hot; the two differ in the bench's input inverters, the schematic of the kit cell in the channel's and its extracted cell in the core's (README). The model runs at tt and ss_cold only, the corners of its rows, and without mismatch, so its offset is the residual of a search on the nominal circuit.
+
+Trim under the cases of the plan, on transistors with the core extracted (`make trim-cases CORNER=ff_hot` and `make trim-chips` at tt, ss_cold and ff_hot, commit 69207f7, 2026-12-21):
+
+| Case | Offset after trim | Limit |
+|---|---|---|
+| Carriers at 245.1 and 5 MHz through reset and calibration, 2 samples at ff_hot | 0.54 and 1.03 mV | at most 5 mV |
+| An 8 ns RST_N pulse at chip 18 of the search, 2 samples at ff_hot | 0.49 and 0.98 mV, DONE 6.39 periods after the pulse | at most 5 mV, 8 periods |
+| RST_N released 0.25, 8, 15.75 and 24 ns after a DUMP edge, 2 samples at ff_hot | 0.64 and 0.99 mV at every phase, DONE 6.45 to 7.20 periods after the release | at most 5 mV, 8 periods |
+| Steady chips after trim, 8 samples a corner | at most 2.51 mV at tt, 2.90 mV at ss_cold and 2.50 mV at ff_hot | at most 5 mV |
+| The sfdr pattern at zero input after trim, 8 samples a corner | at most 2.61 mV at tt, 3.10 mV at ss_cold and 1.38 mV at ff_hot | at most 5 mV |
 
 ## Trim logic
 
-The trim search is synthesisable SystemVerilog, checked in Icarus against the reference model of the search and taken through the kit's stock OpenROAD flow (`logic_rtl` and `logic_flow`, in the CI run of commit 0f2f538, started at 04:16 on 2026-12-21).
+The trim search is synthesisable SystemVerilog, checked in Icarus against the reference model of the search and taken through the kit's stock OpenROAD flow (`logic_rtl` and `logic_flow`, in the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21).
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -100,65 +111,64 @@ The trim search is synthesisable SystemVerilog, checked in Icarus against the re
 
 The model in `digra/model.py` integrates each window on a grid of 32 points a chip. It carries each quad switch's on-resistance against its input, the quad's charge at every chip edge against the input level, the integrator's leak from the OTA's gain and its compression, the virtual-ground error with the input pair's compression, the tracking lag of the hold switch, the gain and pedestal of each bank and their hold skew, the one-window memory, the trim search on the model's own offset, and kT/C, resistor and OTA noise. Eight paths are chopped by their own 800-chip segments of one 11-bit LFSR (taps 11 and 9), four of them half a chip late, over 800 ns frames of 25 windows. Four carriers out of the 100 on the 5 MHz grid are recovered from the 200 held samples of a frame by L1 minimisation with `scipy.optimize.linprog`, and the SNDR pools 20 frames.
 
-Its 43 parameters come from block runs on the extracted core at the corner, made by the `model` bench itself. Main parameters in the CI run of commit 0f2f538, started at 04:16 on 2026-12-21:
+Its 43 parameters come from block runs on the extracted core at the corner, made by the `model` bench itself. Main parameters in the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21:
 
 | Parameter | tt | ss_cold |
 |---|---|---|
 | Input resistor, each side | 3949 ohm | 4301 ohm |
-| Cf, P side | 2.03 pF | 2.22 pF |
+| Cf, P side | 2.02 pF | 2.22 pF |
 | Hold capacitance with its load | 1.19 pF | 1.20 pF |
-| Integration time | 30.92 ns | 30.90 ns |
-| Quad switch on-resistance (q1) | 29.5 ohm | 37.1 ohm |
+| Integration time | 30.95 ns | 30.94 ns |
+| Quad switch on-resistance (q1) | 29.6 ohm | 37.1 ohm |
 | OTA DC gain in the loop | 642 | 593 |
-| Effective gm for the virtual ground | 5.03 mS | 5.35 mS |
-| One-window memory, full-scale windows | 0.89e-3 | 2.38e-3 |
-| Bank A and bank B gain | 1.0154, 1.0149 | 1.0074, 1.0104 |
-| Hold skew, bank B after bank A | 6.7 ps | 7.9 ps |
-| Hold switch on-resistance | 64.2 ohm | 80.6 ohm |
-| DAC step at the held output | 1.86 mV | 1.37 mV |
+| Effective gm for the virtual ground | 4.68 mS | 5.16 mS |
+| One-window memory, full-scale windows | 1.35e-3 | 3.69e-3 |
+| Bank A and bank B gain | 1.0088, 1.0069 | 1.0072, 1.0088 |
+| Hold skew, bank B after bank A | 1.3 ps | -0.6 ps |
+| Hold switch on-resistance | 65.3 ohm | 82.2 ohm |
+| DAC step at the held output | 1.82 mV | 1.28 mV |
 | Resistor and OTA noise at the held output | 233 uV | 183 uV |
-| Held gain, model and block run | 3.508, 3.526 | 2.965, 2.960 |
+| Held gain, model and block run | 3.461, 3.498 | 2.951, 2.926 |
 
-The third harmonic of the sfdr test (bin 15) from each nonlinearity alone and from all together:
+The third harmonic of the sfdr test (bin 15) from each nonlinearity alone and from all together, and the transistors' in the same CI run:
 
 | Term | tt | ss_cold |
 |---|---|---|
-| Quad on-resistance | -140.6 dBc | -127.9 dBc |
-| Quad charge per chip edge | -77.3 dBc at 125 deg | -68.6 dBc at 157 deg |
-| OTA gain compression | -95.5 dBc | -92.8 dBc |
-| Virtual ground with the pair's compression | -77.3 dBc at -171 deg | -77.3 dBc at -136 deg |
-| Hold switch | -119.8 dBc | -106.2 dBc |
-| All together | -72.1 dBc at 159 deg | -66.6 dBc at 174 deg |
-| Transistors, core extracted | -65.3 dBc at 110 deg | -56.6 dBc at 155 deg |
-| Transistors, schematic | -72.5 dBc at 113 deg | -67.5 dBc at -154 deg |
+| Quad on-resistance | -147.8 dBc | -128.1 dBc |
+| Quad charge per chip edge | -67.5 dBc at 135 deg | -59.0 dBc at 168 deg |
+| OTA gain compression | -95.4 dBc | -92.8 dBc |
+| Virtual ground with the pair's compression | -75.5 dBc at -164 deg | -77.5 dBc at -121 deg |
+| Hold switch | -120.6 dBc | -110.1 dBc |
+| All together | -65.4 dBc at 152 deg | -58.5 dBc at 175 deg |
+| Transistors, core extracted | -66.7 dBc at 90 deg | -56.2 dBc at 139 deg |
 
-The model's SFDR at tt lies 0.6 dB from the all-schematic transistors', and its third harmonic within 1 dB of theirs at both corners, but with phases 46 deg (tt) and 32 deg (ss_cold) apart, so the terms are not the same mix. The extracted core adds 7 dB (tt) and 11 dB (ss_cold) of third harmonic that the model's parameters do not carry. The quad's charge was measured on both cores and differs by about 1 dB, so it is not that term, and the source is not yet isolated. The goal of 3 dB against the extracted transistors is therefore missed by 3 dB and listed.
+The model's third harmonic lies within 1.3 dB of the extracted transistors' at tt and 2.3 dB at ss_cold, with phases 62 deg (tt) and 36 deg (ss_cold) apart, so the terms are not yet the same mix. Its SFDR at tt is set instead by the bank image at -60.8 dBc, against -69.2 dBc on the transistors: the bank block run reads bank gains 0.19 % apart at tt, which alone puts the image near -60 dBc, and why the banks differ more in the block run than in the channel is not yet isolated. The goal of 3 dB against the extracted transistors is therefore missed by 2.9 dB and listed.
 
-The SNDR depends strongly on the offset that the trim leaves, because the held samples go to the recovery with it. The planted comparator fault, whose pair is 12 % unbalanced, leaves 3.2 mV after trim and reads 17.9 dB at ss_cold (the same CI run). No recovery with the offset as an unknown has been tried.
+The SNDR depends strongly on the offset that the trim leaves, because the held samples go to the recovery with it. The planted comparator fault, one of the 32 fingers of the preamplifier's input pair removed, leaves -1.53 mV after trim in the model and reads 27.7 dB at ss_cold (fault run of the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21). No recovery with the offset as an unknown has been tried.
 
-SNDR against the number of carriers and single-carrier SNDR, slow-corner parameters (`make model-sweep`, run by hand on the ss_cold parameters that the `model` bench wrote in the CI run of commit 0f2f538, started at 04:16 on 2026-12-21, no failure):
+SNDR against the number of carriers and single-carrier SNDR, slow-corner parameters (`make model-sweep`, run by hand on the ss_cold parameters that the `model` bench wrote in the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21):
 
 | Carriers | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 76.4 | 56.8 | 53.0 | 50.5 | 47.6 | 44.8 | 43.2 | 42.3 |
+| SNDR (dB) | 63.3 | 50.6 | 52.4 | 51.4 | 50.7 | 48.2 | 47.1 | 45.4 |
 
 | Single carrier (MHz) | 50 | 100 | 150 | 200 | 250 | 300 | 350 | 400 | 450 |
 |---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 70.3 | 64.8 | 61.9 | 68.3 | 62.6 | 69.2 | 71.2 | 65.2 | 71.6 |
+| SNDR (dB) | 59.6 | 53.6 | 50.5 | 54.7 | 54.6 | 68.7 | 70.0 | 62.9 | 62.2 |
 
 ## Plots
 
 ![Held-output spectrum of the sfdr test at tt, core extracted](plots/sfdr-spectrum.png)
 
-The held-output spectrum of the sfdr test at tt with the core extracted (channel sign-off of the CI run of commit 0f2f538, started at 04:16 on 2026-12-21). The carrier falls in bin 5, the second harmonic in bin 10, the bank image in bin 11 and the third harmonic in bin 15.
+The held-output spectrum of the sfdr test at tt with the core extracted (channel sign-off of the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21). The carrier falls in bin 5, the second harmonic in bin 10, the bank image in bin 11 and the third harmonic in bin 15.
 
 ![SFDR by corner](plots/sfdr-corners.png)
 
-SFDR by corner in the channel's sign-off and in the core's own, both with the core extracted (CI run of commit 0f2f538, started at 04:16 on 2026-12-21).
+SFDR by corner in the channel's sign-off and in the core's own, both with the core extracted (the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21).
 
 ![Offset before and after trim](plots/offset-trim.png)
 
-Offset before and after trim over the 8 mismatch samples of each corner (CI run of commit 0f2f538, started at 04:16 on 2026-12-21, trim bench).
+Offset before and after trim over the 8 mismatch samples of each corner (the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21, trim bench).
 
 ![Reconstructed SNDR](plots/model-carriers.png)
 
@@ -166,17 +176,17 @@ Reconstructed SNDR of the model against the number of carriers, and with one car
 
 ![Power by block](plots/power-blocks.png)
 
-Power by block at tt (`make power-blocks` on the cells of commit 5341998, 2026-12-21, core extracted). The integrator (OTA and CMFB) draws 2.66 mW of 3.90 mW, the clocking 0.48 mW, the chopper bootstraps 0.41 mW and the bias 0.27 mW. The reference current and the bench's input inverters draw 12 and 10 uW.
+Power by block at tt (`make power-blocks` on the cells of commit 04670c0, 2026-12-21, core extracted). The integrator (OTA and CMFB) draws 2.65 mW of 4.50 mW, the four chopper bootstraps 0.98 mW (0.41 mW before the cell's revision), the clocking 0.46 mW and the bias 0.27 mW; the bank and dump bootstraps draw 0.07 and 0.04 mW and the DAC 0.01 mW. The reference current and the bench's input inverters draw 12 and 10 uW. Which part of the bootstrap cell draws the rise is not yet isolated.
 
 ![Core layout](core-layout.png)
 
-The drawn core (7205 um2): the chopper quad in one common-centroid row (Q1 Q3 Q2 Q4 Q4 Q2 Q3 Q1) with a dummy at each end, bank B drawn as the mirror image of bank A with each bank's clear switch between its two track switches, and the four hold capacitors in a row along the bottom.
+The drawn core (7329 um2): the chopper quad in one common-centroid row (Q1 Q3 Q2 Q4 Q4 Q2 Q3 Q1) with a dummy at each end, bank B drawn as the mirror image of bank A with each bank's clear switch between its two track switches, the CAL short's bridge and anchors below the quad row with its resistors, and the four hold capacitors in a row along the bottom.
 
 ## Not met
 
 Every unmet figure stands in `signoff/pending` with its best figure. In short:
-- the offset after trim reads 5.37 mV at ff_hot on mismatch sample 3 with the core extracted (4.15 mV on the schematic);
-- the one-window memory and the summing-node difference miss the plan's targets;
-- the comparator's offset sigma and decision time and the DAC's settling miss the plan's block targets;
-- the model's SFDR sits 6.0 dB from the extracted transistors' at tt, against 3 dB;
-- the chopper bootstrap's rise time, the bank bootstrap's stress and the chopper non-overlap were last measured on the first cut.
+- the offset after trim meets its 5 mV limit at every sample, but reads 4.85 mV at ss_cold sample 3 against the plan's design target of 3.5 mV;
+- the chopper bootstrap takes 3.2 to 3.9 switch gate charges from the input at turn-on and reaches its gate level in up to 359 ps at ss_cold, against 1.5 and 150 ps, its turn-off order is not yet the plan's, and an input pin behind 50 ohm moves by up to 139 mV at a chip edge, against 30 mV;
+- the chopper non-overlap reaches 54.9 ps at ss_cold, against 40 ps;
+- the one-window memory and the summing-node difference miss the plan's targets, and the DAC's settling its block target;
+- the model's SFDR sits 5.9 dB from the extracted transistors' at tt, against 3 dB.
