@@ -46,7 +46,7 @@ The channel's sign-off ends SIGNOFF OPEN, which is not a sign-off: every row tha
 
 The core's layout passes DRC, LVS and extraction in its sign-off (SIGNOFF PASS core, area 7329.4 um2), and its planted layout fault is caught by LVS. The channel's three planted faults are caught: the chopper's plus phase gated by CALD by the function row, one of the 32 fingers of the comparator preamplifier's input pair removed by the model's SNDR, and the search's trial pointer shifted one place too far by the logic testbench.
 
-The sfdr deck reads 56.2 dB at ss_cold in the channel's sign-off and 56.9 dB in the core's, 66.7 against 66.0 dB at tt and 70.0 against 71.7 dB at ff_hot. Both simulate the same extracted core; the channel's bench drives CHIP, BANK, DUMP, GATE and RST_N through the schematic of the kit's inverter and the core's through its extracted cell. Before the bootstraps were revised the two stood 5 dB apart at ss_cold (note on the SFDR and the input inverters); now they agree within 1 dB at tt and ss_cold and differ by 1.7 dB at ff_hot (listed in `signoff/pending`).
+The sfdr deck reads 56.2 dB at ss_cold in the channel's sign-off and 56.9 dB in the core's, 66.7 against 66.0 dB at tt and 70.0 against 71.7 dB at ff_hot. Both simulate the same extracted core; the channel's bench drives CHIP, BANK, DUMP, GATE and RST_N through the schematic of the kit's inverter and the core's through its extracted cell. Before the bootstraps were revised the two stood 5 dB apart at ss_cold (note on the SFDR and the input inverters); now they agree within 1 dB at tt and ss_cold and differ by 1.7 dB at ff_hot (listed in `signoff/pending`). The figure also depends on the transient's largest step, 100 ps in the bench: copies of the ss_cold deck read 52.2 dB with 500 ps and 61.0 dB with 50 ps, so at ss_cold the third harmonic has not converged at 100 ps and the bench's figure lies below what a finer step reads (note on the solver settings, listed).
 
 ### The plan's rows
 

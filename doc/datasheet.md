@@ -79,7 +79,7 @@ An all-schematic run (every block from its netlist, the core without wire loads)
 | Reconstructed four-tone SNDR, slow-corner parameters | at least 32 dB, stretch 38 dB | | 51.4 dB | met |
 | Model SFDR against the transistors' at typical | within 3 dB | 66.65 dB | 60.77 dB, 5.9 dB apart | missed, listed |
 
-The offset after trim meets the limit at every sample but misses the plan's design target of 3.5 mV at ss_cold sample 3; the other 23 samples are within 2.66 mV (note on the offset margin). The sfdr deck reads within 1 dB in the channel's and the core's sign-offs at tt and ss_cold and 1.7 dB apart at ff_hot; the two differ in the bench's input inverters, the schematic of the kit cell in the channel's and its extracted cell in the core's (README). The model runs at tt and ss_cold only, the corners of its rows, and without mismatch, so its offset is the residual of a search on the nominal circuit.
+The offset after trim meets the limit at every sample but misses the plan's design target of 3.5 mV at ss_cold sample 3; the other 23 samples are within 2.66 mV (note on the offset margin). The sfdr deck reads within 1 dB in the channel's and the core's sign-offs at tt and ss_cold and 1.7 dB apart at ff_hot; the two differ in the bench's input inverters, the schematic of the kit cell in the channel's and its extracted cell in the core's (README). The sfdr figure depends on the transient's largest step, 100 ps in the bench: at ss_cold copies of the deck read 52.2 dB with 500 ps and 61.0 dB with 50 ps, so the transistors' third harmonic there has not converged and the extracted column's SFDR lies below what a finer step reads (README). The model runs at tt and ss_cold only, the corners of its rows, and without mismatch, so its offset is the residual of a search on the nominal circuit.
 
 Trim under the cases of the plan, on transistors with the core extracted (`make trim-cases CORNER=ff_hot` and `make trim-chips` at tt, ss_cold and ff_hot, commit 69207f7, 2026-12-21):
 

@@ -20,4 +20,4 @@ To bring CI under the hour, the trim bench (351 ns since the note on the first t
 
 With the revised bootstraps, comparator and CAL short (commit bbb7a95), the step bound was tried again on the trim bench: ngspice on copies of the decks of ff_hot samples 1 and 3 from the CI run of that commit, four runs side by side, 2026-12-21. trtol 20 left the time points unchanged (10233 and 10201 accepted), as before. A print step, and so a largest step, of 250 ps and 500 ps instead of 100 ps took 332 and 315 s against 448 s (sample 1) and 345 and 327 s against 451 s (sample 3), with 8869 and 8505 time points accepted against 10233. The offsets after trim moved by 1 uV or less (1.0282 and 1.3672 mV), the search's comparator threshold by 0.02 mV and DEC's lead over READY by 3 ps. The trim bench now runs with a 500 ps step bound. The trim-chips runs that followed at tt, ss_cold and ff_hot, whose first 351 ns are the trim deck, read the CI's offsets within 3 uV at ff_hot, but 4.850 against 4.948 mV at ss_cold sample 3 and 0.747 against 0.771 mV at tt sample 8, so at ss_cold the bound moves an offset by up to 0.1 mV, as reltol 2e-3 did.
 
-The same bound was tried on the sfdr bench (copies of the CI decks of bbb7a95 at tt and ss_cold, 2026-12-21): 500 ps read 64.2 and 52.2 dB against 66.7 and 56.2 dB with 100 ps, the third harmonic moving by 2.4 and 4.1 dB, for 4 to 8 % fewer iterations. The sfdr bench keeps 100 ps; whether 100 ps has converged is not yet shown and is listed. The integrator's slope over chips 2 to 15, fitted on the simulator's own points, had moved by up to 20 % with the bound, since the points crowd at chip edges; the fit now runs on an even grid, and the slopes agree within 1 % across the three bounds.
+The same bound was tried on the sfdr bench (copies of the CI decks of bbb7a95 at tt and ss_cold, 2026-12-21): 500 ps read 64.2 and 52.2 dB against 66.7 and 56.2 dB with 100 ps, the third harmonic moving by 2.4 and 4.1 dB, for 4 to 8 % fewer iterations. A bound of 50 ps at ss_cold (the same deck, run beside the CI run of 04670c0 at the lowest priority, 3137 CPU s) read 61.0 dB, the third harmonic at -61.0 dBc and the bank image at -61.5 dBc, against -56.2 dBc with 100 ps and -52.2 dBc with 500 ps. So at ss_cold the third harmonic of the sfdr deck falls by 4 to 5 dB each time the bound halves or so, and at 100 ps it has not converged: the deck's figure there is set partly by the integration's error, and lies below what a finer step reads. The sfdr bench keeps 100 ps for now: 50 ps cost 3137 CPU s against about 1900 s a run, which CI's hour cannot yet take at six runs, and the step at which the figure converges is not yet known. Both are listed. The integrator's slope over chips 2 to 15, fitted on the simulator's own points, had moved by up to 20 % with the bound, since the points crowd at chip edges; the fit now runs on an even grid, and the slopes agree within 1 % across the three bounds.
