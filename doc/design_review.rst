@@ -201,4 +201,4 @@ The landed channel was read as netlists and waveforms, and its CI run was repeat
      - A bootstrap that only delays the plate's pull-down still takes charge from VIN at turn-off: XMXP lifts X only to VDD while TOP is near VIN + 0.93 VDD, so XMSW conducts, and XMCT turns on before XMIN opens and recharges TOP from VIN.
      - serious
      - The plan's order at turn-off is XMIN open, plate to VSS, GATE low, XMCT on. The cell opens XMIN from its own gate and closes XMCB only after GIN's pull-down node has fallen; GIN still falls alongside GATE, not ahead of it, since XMSI, whose gate X only reaches VDD, feeds GIN while TOP is above VDD.
-     - ``bootstrap``: the turn-off takes 1.3 gate charges or less from the input at every level and corner, but the order is not yet the plan's: at tt and VIN 0.35 V XMCT turns on 82 ps after CLK, the switch is off at 94 ps, XMCB closes at 114 ps and GIN is within 0.3 V of the plate at 127 ps (a copy of the cell with ammeters, note on the bootstrap input gate). Listed with ``bootstrap_charge``.
+     - ``bootstrap``: the turn-off takes 1.3 gate charges or less from the input at every level and corner, but the order is not yet the plan's: at tt and VIN 0.35 V XMCT turns on 82 ps after CLK, the switch is off at 94 ps, XMCB closes at 114 ps and GIN is within 0.3 V of the plate at 127 ps (a copy of the cell with ammeters, note on the bootstrap input gate). Listed (``bootstrap_order``).
