@@ -516,6 +516,15 @@ def final_code(bits, supply):
     return int(sum(1 << index for index, end in enumerate(ends) if end > supply / 2))
 
 
+def search_release(time, nodes):
+    """The last rise of RST_N ahead of DONE's first rise, where the search that DONE ends begins."""
+    releases = crossings(time, nodes["rst_n"], 1)
+    done = crossings(time, nodes["done"], 1)
+    if not releases or not done or releases[-1] > done[0]:
+        raise MeasureError("no release of RST_N ahead of DONE")
+    return releases[-1], done[0]
+
+
 def post_trim(folder):
     """Calibration from the fastest release: offsets before and after trim, the code, and the search's timing."""
     text = log(folder)
@@ -527,10 +536,8 @@ def post_trim(folder):
     time, (*bits, gate, decision, ready, strobe, comparator_in, done) = columns(data.read_text(), 12)
     node_time, nodes = trim_nodes(folder)
     # RST_N low sets the code asynchronously, so only the search's changes, after the release, count against GATE.
-    releases = crossings(node_time, nodes["rst_n"], 1)
-    if not releases:
-        raise MeasureError("RST_N never rose")
-    changes = sorted(edge for bit in bits for edge in crossings(time, bit) if edge > releases[-1])
+    release, _ = search_release(node_time, nodes)
+    changes = sorted(edge for bit in bits for edge in crossings(time, bit) if edge > release)
     gate_rises = crossings(time, gate, 1)
     margins = settle_margins(changes, gate_rises)
     lead_times = settle_margins(crossings(time, decision), crossings(time, ready, 1))
@@ -573,10 +580,7 @@ def post_trim_case(folder):
     values(text)
     node_time, nodes = trim_nodes(folder)
     held = held_after_done(node_time, nodes)
-    releases = crossings(node_time, nodes["rst_n"], 1)
-    done = crossings(node_time, nodes["done"], 1)
-    if not releases or not done or releases[-1] > done[0]:
-        raise MeasureError("no release of RST_N ahead of DONE")
+    release, done = search_release(node_time, nodes)
     data = Path(folder) / "trim_logic.txt"
     if not data.is_file():
         raise MeasureError(f"no {data}")
@@ -585,7 +589,7 @@ def post_trim_case(folder):
         "offset_mv": 1e3 * worst_magnitude(*held),
         "offset_first_mv": 1e3 * held[0],
         "offset_second_mv": 1e3 * held[1],
-        "cal_periods": periods(releases[-1], done[0], WINDOW_S),
+        "cal_periods": periods(release, done, WINDOW_S),
         "trim_code": final_code(bits, float(np.max(gate))),
         **calibration_figures(*calibration_terms(node_time, nodes)),
         "cpu_s": cpu_seconds(text),
