@@ -14,7 +14,7 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 04670c0 on 2026-12-21, started at 16:12 with an empty HOME, which ran `signoff run` on both configurations in `signoff/`, `digra.toml` (the channel) and `core.toml` (the drawn core), side by side. It took 44.5 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at: the channel's spec check took 37.8 minutes and its three planted faults 5.7 more. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The model's figures come from the channel model on parameters that the `model` bench measured in block runs on the extracted core in the same run. The [datasheet](doc/datasheet.md) sets the extracted and model figures of each row side by side, with plots. A second CI run on a clean clone of commit 8856dad, which adds these results and the datasheet, started at 17:10 and read every figure of both configurations the same, in 42.2 minutes (spec check 34.8, faults 6.2).
+The figures below were made by `.ci/run` on a clean clone of commit 04670c0 on 2026-12-21, started at 16:12 with an empty HOME, which ran `signoff run` on both configurations in `signoff/`, `digra.toml` (the channel) and `core.toml` (the drawn core), side by side. It took 44.5 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at: the channel's spec check took 37.8 minutes and its three planted faults 5.7 more. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The model's figures come from the channel model on parameters that the `model` bench measured in block runs on the extracted core in the same run. The [datasheet](doc/datasheet.md) sets the extracted and model figures of each row side by side, with plots. A second CI run on a clean clone of commit 8856dad, which adds these results and the datasheet, started at 17:10 and read every figure of both configurations the same, in 42.2 minutes (spec check 34.8, faults 6.2), and a third on commit ed65012, whose only change to code since is one helper shared by two measurement scripts, started at 18:45 and read them the same again in 46.4 minutes (spec check 38.3, faults 7.0).
 
 The channel's sign-off ends SIGNOFF OPEN, which is not a sign-off: every row that fails is listed in `signoff/pending` with its figure. The core's ends SIGNOFF PASS.
 
