@@ -81,7 +81,7 @@ The plan of the channel was read by reviewers who had no part in it, each huntin
      - Calibration can run before the common-mode loop has settled after power-up, and stores a wrong code.
      - serious
      - RST_N must stay low, with all clocks running, until at least 1 us after the supply is in range.
-     - ``startup_cal`` (``make startup-cal``, run by hand, not in CI) ramps the supply over 1 us with the clocks running and releases RST_N 1 us after the ramp. In the first cut, with mismatch sample 1, the search stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold against a settled start's 31 (offsets after trim 2.32 and 1.18 mV). On the revised design, ``startup_cal_early`` releases RST_N right after the ramp: codes 40 and 35, offsets after trim 3.17 and 1.99 mV at ff_hot, samples 1 and 2 (README). With the 1 us minimum reset on the revised design (``make startup-cal``, ff_hot, samples 1 and 2): codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed, and at ss_cold codes 39 and 37, offsets 0.88 and 1.80 mV from 10.70 and 8.86 mV (README). The datasheet states the reset time.
+     - ``startup_cal`` (``make startup-cal``, run by hand, not in CI) ramps the supply over 1 us with the clocks running and releases RST_N 1 us after the ramp. In the first cut, with mismatch sample 1, the search stored code 33 at ff_hot, as a settled start does, and code 32 at ss_cold against a settled start's 31 (offsets after trim 2.32 and 1.18 mV). On the revised design, ``startup_cal_early`` releases RST_N right after the ramp: codes 40 and 35, offsets after trim 3.17 and 1.99 mV at ff_hot, samples 1 and 2 (README). With the 1 us minimum reset on the revised design (``make startup-cal``, ff_hot, samples 1 and 2): codes 38 and 35, offsets after trim 1.09 and 0.70 mV from 13.50 and 7.74 mV untrimmed, and at ss_cold codes 39 and 37, offsets 0.88 and 1.80 mV from 10.70 and 8.86 mV (README). The datasheet states the reset time. The ``startup`` bench runs the integrator and bias alone; in the whole channel at ss_cold (core extracted, by hand) the output common mode is still more than 20 mV from VCM after the 1 us reset, and calibration converged.
 
 Review of the first cut
 -----------------------

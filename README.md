@@ -33,7 +33,7 @@ The channel's sign-off ends SIGNOFF OPEN, which is not a sign-off: every row tha
 | Dynamic range at 85 C, estimate from .noise | at least 58 dB | 58.03 dB | ff_hot | 58.03 to 59.31 dB | met |
 | OTA loop phase margin | at least 55 deg | 83.8 deg | tt | 83.8 to 84.8 deg | met |
 | CMFB loop phase margin | at least 55 deg | 96.3 deg | ff_hot | 96.3 to 114.1 deg | met |
-| Output common mode 1 us after the supply ramp | at most 20 mV | 17.1 mV | ss_cold | 7.0 to 17.1 mV | met |
+| Output common mode 1 us after a 1 us supply ramp, startup bench: integrator and bias alone, ideal clocks and dump gate | at most 20 mV | 17.1 mV | ss_cold | 7.0 to 17.1 mV | met |
 | Power in operation | at most 8 mW | 4.50 mW | tt | | met |
 | Reconstructed four-tone SNDR in the model, ss_cold parameters, and its stretch row | at least 32 dB, 38 dB | 51.4 dB | ss_cold | | met |
 | SFDR in the model, same tone and pattern | reported | 60.8 dB | tt | | reported |
@@ -122,7 +122,7 @@ On the present cells:
 On earlier cells, before the bootstraps, the CAL short and the comparator were revised (each names its commit; these runs have not been repeated on the present cells):
 
 - Every block from its schematic (`signoff sim signoff/digra.toml sfdr function power noise ota_loop cm_loop startup trim --schematic -j 3`, on the cells of commit 5341998, 2026-12-21): SFDR 72.0 dB at tt, 58.1 dB at ss_cold and 65.1 dB at ff_hot, offset after trim 0.18 to 4.15 mV over the 24 samples, held swing 0.994 to 0.997 V, calibration 7.17 to 7.28 periods, power 3.90 mW.
-- Crossed corners (`make crossed-corners`, 2026-12-20): every row of the specification that those benches carry was met at ff_hot_low (ff, 1.08 V, 85 C), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives): held swing 0.9998 to 1.0021 V, calibration 7.18 to 7.25 periods, OTA phase margin 83.4 to 87.2 deg, CMFB phase margin 96.6 to 115.9 deg, start-up 6.7 to 17.4 mV. The thinnest chip-0 margins were at ff_hot_wcs, 35 ps for the join and 82 ps for chip 1.
+- Crossed corners (`make crossed-corners`, 2026-12-20): every row of the specification that those benches carry was met at ff_hot_low (ff, 1.08 V, 85 C), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives): held swing 0.9998 to 1.0021 V, calibration 7.18 to 7.25 periods, OTA phase margin 83.4 to 87.2 deg, CMFB phase margin 96.6 to 115.9 deg, startup bench 6.7 to 17.4 mV. The thinnest chip-0 margins were at ff_hot_wcs, 35 ps for the join and 82 ps for chip 1.
 - Input common mode, with VCMI following the input (`signoff sim hand/design.toml function_cm` and `trim_cm` with `--at input_cm=0.30,0.40`, function nominal and trim on mismatch samples 1 and 2, at ss_cold and ff_hot, commit 8313f34 and just before it, 2026-12-20): every row met; held swing 0.992 to 0.997 V, calibration 7.17 to 7.28 periods, offset after trim 0.16 to 1.98 mV.
 - Band sweep, the sfdr test at seven coherent tones from 4.9 to 497.1 MHz (`signoff sim hand/design.toml sfdr_band` at tt and ss_cold, commits 8313f34 and b97b031, 2026-12-20): every tone met 48 dB at both corners, the least 52.0 dB at 401.4 MHz at ss_cold (the bank image leads) and 52.4 dB at 497.1 MHz (the third harmonic leads).
 - Start-up calibration (`make startup-cal` at ff_hot, commit bb8e1ae, and at ss_cold, commit b97b031, 2026-12-20, mismatch samples 1 and 2): with the 1 us minimum reset, calibration 7.17 to 7.28 periods and offsets after trim 0.70 to 1.80 mV; with RST_N released right after the supply ramp at ff_hot, 3.17 and 1.99 mV. These runs cover two samples, not the row's 8.

@@ -36,7 +36,7 @@ Full scale is 0.8 V differential peak-to-peak on each bank.
 | Converter load on each bank pin | | 150 | | fF |
 | RST_N low after the supply is in range, clocks running | 1 | | | us |
 
-Digital inputs are driven at full swing with edges of about 50 ps, as from a kit inverter. RST_N must stay low, with CHIP, BANK, DUMP and GATE running, for at least 1 us after the supply is in range, so that the OTA's common-mode loop has settled before the first decision.
+Digital inputs are driven at full swing with edges of about 50 ps, as from a kit inverter. RST_N must stay low, with CHIP, BANK, DUMP and GATE running, for at least 1 us after the supply is in range. In the whole channel at ss_cold the output common mode is still more than 20 mV from VCM 1 us after a 10 ns or a 500 ns supply ramp (runs by hand, core extracted, nominal devices).
 
 ## Window timing
 
@@ -52,7 +52,7 @@ Each held sample integrates 31 chips, since chip 0 is lost to the dump.
 
 ## Calibration
 
-When RST_N falls the code is set to 100000, CAL rises and DONE falls. While CAL is high the quad is held open with its outputs shorted to the input common mode, the comparator is strobed every window, and the DAC subtracts half a step so that each comparison falls midway between two codes. The release of RST_N passes a flop on DUMP and one on GATE, so the search starts at chip 16 and decides one bit a window. DONE rises with the sixth decision, 6.13 to 7.12 sample periods after the release over the release times of the `logic_rtl` testbench, 7.19 to 7.23 periods in the transistor function bench, and 6.45 to 7.20 periods on transistors with the release swept across a window (`make trim-cases`, ff_hot), and the first clean sample is the one after the window in which DONE rises. One code step is 1.82 mV at the held output at tt and 1.28 mV at ss_cold (`model` bench of the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21), and the range is about plus or minus 50 mV.
+When RST_N falls the code is set to 100000, CAL rises and DONE falls. While CAL is high the quad is held open with its outputs shorted to the input common mode, the comparator is strobed every window, and the DAC subtracts half a step so that each comparison falls midway between two codes. The release of RST_N passes a flop on DUMP and one on GATE, so the search starts at chip 16 and decides one bit a window. DONE rises with the sixth decision, 6.13 to 7.12 sample periods after the release over the release times of the `logic_rtl` testbench, 7.19 to 7.23 periods in the transistor function bench, and 6.45 to 7.20 periods on transistors with the release swept across a window (`make trim-cases`, ff_hot), and the first clean sample is the one after the window in which DONE rises. One code step is 1.82 mV at the held output at tt (`model` bench of the CI run on a clean clone of commit 04670c0, started at 16:12 on 2026-12-21). At ss_cold the same bench reads 1.28 mV, the step in the window in which the code changes; a code held over many windows steps the output further. The range is about plus or minus 50 mV.
 
 ## Performance
 
@@ -64,7 +64,7 @@ An all-schematic run (every block from its netlist, the core without wire loads)
 
 | Row | Limit | Extracted | Model | Status |
 |---|---|---|---|---|
-| SFDR of the held output, 245.1 MHz at -1 dBFS, fixed 32-chip pattern, 32 samples, every corner | at least 48 dB | 56.2 dB at ss_cold (56.2 to 70.0); 56.9 dB in the core's own sign-off | 58.5 dB at ss_cold, 60.8 dB at tt | met |
+| SFDR of the held output, 245.1 MHz at -1 dBFS, fixed 32-chip pattern named below, 32 samples, every corner | at least 48 dB | 56.2 dB at ss_cold (56.2 to 70.0); 56.9 dB in the core's own sign-off | 58.5 dB at ss_cold, 60.8 dB at tt | met |
 | SFDR at typical | at least 48 dB, stretch 56 dB | 66.7 dB | 60.8 dB | met |
 | Held swing after calibration, typical | at least 0.8 V | 0.996 V | | met |
 | Held swing after calibration, every corner | at least 0.8 V | 0.991 V at ss_cold | | met |
@@ -74,10 +74,12 @@ An all-schematic run (every block from its netlist, the core without wire loads)
 | Dynamic range at 85 C, estimate from .noise | at least 58 dB | 58.03 dB at ff_hot | | met |
 | OTA loop phase margin | at least 55 deg | 83.8 deg at tt | | met |
 | Common-mode loop phase margin | at least 55 deg | 96.3 deg at ff_hot | | met |
-| Output common mode 1 us after the supply ramp | at most 20 mV | 17.1 mV at ss_cold | | met |
+| Output common mode 1 us after a 1 us supply ramp, startup bench: integrator and bias alone, ideal clocks and dump gate | at most 20 mV | 17.1 mV at ss_cold | | met |
 | Power in operation, chip drivers included, typical | at most 8 mW | 4.50 mW | | met |
 | Reconstructed four-tone SNDR, slow-corner parameters | at least 32 dB, stretch 38 dB | | 51.4 dB | met |
 | Model SFDR against the transistors' at typical | within 3 dB | 66.65 dB | 60.77 dB, 5.9 dB apart | missed, listed |
+
+Every SFDR row, the model's too, drives one fixed pattern, chips 0 to 31 = 01001111010011100100111011101110 with 1 for CHIP high, and sets the carrier for a held fundamental of -1 dBFS. The figure depends on the pattern.
 
 The offset after trim meets the limit at every sample but misses the plan's design target of 3.5 mV at ss_cold sample 3; the other 23 samples are within 2.66 mV (note on the offset margin). The sfdr deck reads within 1 dB in the channel's and the core's sign-offs at tt and ss_cold and 1.7 dB apart at ff_hot; the two differ in the bench's input inverters, the schematic of the kit cell in the channel's and its extracted cell in the core's (README). The sfdr figure depends on the transient's largest step, 100 ps in the bench: at ss_cold copies of the deck read 52.2 dB with 500 ps and 61.0 dB with 50 ps, so the transistors' third harmonic there has not converged and the extracted column's SFDR lies below what a finer step reads (README). The model runs at tt and ss_cold only, the corners of its rows, and without mismatch, so its offset is the residual of a search on the nominal circuit.
 
@@ -126,7 +128,7 @@ Its 43 parameters come from block runs on the extracted core at the corner, made
 | Bank A and bank B gain | 1.0088, 1.0069 | 1.0072, 1.0088 |
 | Hold skew, bank B after bank A | 1.3 ps | -0.6 ps |
 | Hold switch on-resistance | 65.3 ohm | 82.2 ohm |
-| DAC step at the held output | 1.82 mV | 1.28 mV |
+| DAC step in the window of a code change | 1.82 mV | 1.28 mV |
 | Resistor and OTA noise at the held output | 233 uV | 183 uV |
 | Held gain, model and block run | 3.461, 3.498 | 2.951, 2.926 |
 
