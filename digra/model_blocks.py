@@ -426,7 +426,7 @@ def window_parameters(time, columns, level):
     found["bank_b_gain"], found["bank_b_pedestal_v"] = line([output[index] for index in (1, 3, 5)],
                                                             [held[index] for index in (1, 3, 5)])
     # Windows 3 and 5 follow +FS and -FS, so their mean output carries no memory. This is the step in the window in
-    # which the code changes, since the code is 48 for window 6 alone.
+    # which the code changes.
     found["dac_step_v"] = found["bank_a_gain"] * (output[6] - (output[3] + output[5]) / 2) / WINDOW_CODE_STEPS
 
     # RAMP OF THE +FS AND -FS WINDOWS

@@ -14,7 +14,7 @@ DIGRA is one channel of a random-demodulation front end for a spectrum-occupancy
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 04670c0 on 2026-12-21, started at 16:12 with an empty HOME, which ran `signoff run` on both configurations in `signoff/`, `digra.toml` (the channel) and `core.toml` (the drawn core), side by side. It took 44.5 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at: the channel's spec check took 37.8 minutes and its three planted faults 5.7 more. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The model's figures come from the channel model on parameters that the `model` bench measured in block runs on the extracted core in the same run. The [datasheet](doc/datasheet.md) sets the extracted and model figures of each row side by side, with plots. A second CI run on a clean clone of commit 8856dad, which adds these results and the datasheet, started at 17:10 and read every figure of both configurations the same, in 42.2 minutes (spec check 34.8, faults 6.2), and a third on commit ed65012, whose only change to code since is one helper shared by two measurement scripts, started at 18:45 and read them the same again in 46.4 minutes (spec check 38.3, faults 7.0).
+The figures below were made by `.ci/run` on a clean clone of commit 2addddb on 2026-12-22, started at 09:50 with an empty HOME, which ran `signoff run` on both configurations in `signoff/`, `digra.toml` (the channel) and `core.toml` (the drawn core), side by side. It took 31.2 minutes in all on 8 cores, against the hour that CI allows and the 30 minutes aimed at: the channel's spec check took 25.3 minutes and its three planted faults 4.8 more. The core (chopper quad, hold banks and their switches) is simulated from its layout, extracted with capacitance only, in every channel bench; the other blocks (clocking, bootstraps, OTA, bias, comparator, DAC) are simulated from their SPICE netlists, and signoff labels a row "on the schematic" while any block of its bench is. The dynamic range is an estimate from .noise of the integrating configuration, weighted for the 31 ns window, as ngspice has no periodic noise analysis; the noise bench says which terms are still estimated. The model's figures come from the channel model on parameters that the `model` bench measured in block runs on the extracted core in the same run. The [datasheet](doc/datasheet.md) sets the extracted and model figures of each row side by side, with plots. Earlier CI runs on clean clones of commits 04670c0 (2026-12-21, 16:12), 8856dad (17:10) and ed65012 (18:45), whose circuits and bench decks are those of 2addddb, read every figure of both configurations the same, in 44.5, 42.2 and 46.4 minutes; the datasheet names the first of them.
 
 The channel's sign-off ends SIGNOFF OPEN, which is not a sign-off: every row that fails is listed in `signoff/pending` with its figure. The core's ends SIGNOFF PASS.
 
@@ -96,18 +96,18 @@ CPU time of each bench in that run, with up to 11 runs sharing the 8 cores:
 
 | Bench | Runs in CI | CPU s a run |
 |---|---|---|
-| sfdr, channel and core sign-offs | 3 + 3 | 1363 to 1464 (channel), 1438 to 1516 (core) |
-| trim | 24 | 261 to 439 |
-| function | 3, and 1 under the chopper fault | 571 to 663 |
-| model, block runs and the model | 2, at tt and ss_cold, and 1 under the comparator fault | 432 to 436 |
-| power | 1, at tt | 307 |
-| startup | 3 | 92 to 97 |
-| logic_flow, stock flow and gate-level runs | 1 | 74 |
-| comparator | 24 | 47 to 76 |
-| bootstrap, cal_path | 3 each | 26 to 32 |
-| dac | 24 | 12 to 20 |
+| sfdr, channel and core sign-offs | 3 + 3 | 964 to 1032 (channel), 952 to 1001 (core) |
+| trim | 24 | 162 to 298 |
+| function | 3, and 1 under the chopper fault | 284 to 389 |
+| model, block runs and the model | 2, at tt and ss_cold, and 1 under the comparator fault | 277 to 311 |
+| power | 1, at tt | 183 |
+| startup | 3 | 78 to 84 |
+| logic_flow, stock flow and gate-level runs | 1 | 50 |
+| comparator | 24 | 34 to 51 |
+| bootstrap, cal_path | 3 each | 22 to 27 |
+| dac | 24 | 10 to 15 |
 
-The trim bench's 24 runs took 8517 CPU s, against 11716 s in the CI run of commit bbb7a95, which had other runs beside it on this host; on copies of two of its decks run alone, the 500 ps step bound saved 30 % (note on the solver settings). The whole run took 44.5 minutes here, against 56.3 for bbb7a95 with other runs beside it. CI's own host took 69.8 minutes for bbb7a95, so the margin to the hour there is not yet known (listed in `signoff/pending`).
+The benches printed 259 CPU minutes in all and the trim bench's 24 runs 5532 CPU s, against 8517 s for the same decks in the CI run of 04670c0, so the CPU time of a run moves with what else the host runs. On copies of two trim decks run alone, the 500 ps step bound saved 30 % (note on the solver settings). CI's own host took 69.8 minutes for bbb7a95, so the margin to the hour there is not yet known (listed in `signoff/pending`).
 
 ### Runs by hand
 
@@ -117,7 +117,7 @@ On the present cells:
 - Chip streams after trim (`make trim-chips` at tt, ss_cold and ff_hot, commit 69207f7, 2026-12-21, 8 mismatch samples each). The LFSR windows repeat the trim bench; two windows each of steady chips and of the sfdr pattern at zero input follow. Offset with steady chips 0.16 to 2.51 mV at tt, 0.48 to 2.90 at ss_cold and 0.56 to 2.50 at ff_hot; with the sfdr pattern 0.39 to 2.61, 0.44 to 3.10 and 0.45 to 1.38 mV (both rows met). LFSR minus steady read -0.84 to 0.75 mV at tt, -1.35 to 0.19 at ss_cold and -1.19 to 0.86 at ff_hot; at ss_cold sample 3, the one sample over the 3.5 mV design target, the LFSR windows read 4.85 mV, steady chips 2.90 and the pattern 3.10 mV. XP-XN in the last calibration window lay within 0.006 mV of XP-XN with steady chips at every sample, against the plan's 0.1 mV. About 770 to 1170 CPU s a run, with 8 to 20 runs sharing the 8 cores.
 - The bootstrap bench at the three corners on a second pass of the cell (a static NOR for the plate's pull-down, a wider input switch and a lighter GATE pull-down, made on a branch and not merged, 2026-12-21): rise 339 ps at ss_cold against 359 ps, 3.76 gate charges against 3.87, and a largest terminal pair of 1.446 V at ff_hot, 4 mV from the limit (note on the bootstrap rise time).
 - Power by block at tt (`make power-blocks` on commit 04670c0, core extracted, 2026-12-21): integrator 2.65 mW, chopper bootstraps 0.98, clocking 0.46, bias 0.27, bank bootstraps 0.07, dump bootstraps 0.04, DAC 0.01 mW, of 4.50 mW in all, as the power bench. The four chopper bootstraps drew 0.41 mW before the cell's revision (commit 5341998).
-- Model sweep at ss_cold (`make model-sweep` on the parameters that the `model` bench wrote in the CI run above, 2026-12-21, about 4 CPU minutes, no failure): reconstructed SNDR 63.3, 50.6, 52.4, 51.4, 50.7, 48.2, 47.1 and 45.4 dB for 1 to 8 carriers, and 50.5 to 70.0 dB for one carrier from 50 to 450 MHz.
+- Model sweep at ss_cold (`make model-sweep` on the parameters that the `model` bench wrote in the CI run of 04670c0, 2026-12-21, about 4 CPU minutes, no failure): reconstructed SNDR 63.3, 50.6, 52.4, 51.4, 50.7, 48.2, 47.1 and 45.4 dB for 1 to 8 carriers, and 50.5 to 70.0 dB for one carrier from 50 to 450 MHz.
 
 On earlier cells, before the bootstraps, the CAL short and the comparator were revised (each names its commit; these runs have not been repeated on the present cells):
 
